@@ -1,0 +1,141 @@
+* ============================================================================
+* control.spice
+* Clock buffer, input registers and access windows
+* ============================================================================
+.include gates.spice
+
+* ----------------------------------------------------------------------------
+* Static latch, transparent while en is high
+* ----------------------------------------------------------------------------
+.subckt control_latch d en enb q qb vdd vss
+XTI d n1 en enb vdd vss gate_tg wn=0.3u wp=0.3u
+XI1 n1 qb vdd vss gate_inv wn=0.3u wp=0.6u
+XI2 qb fb vdd vss gate_inv wn=0.15u wp=0.15u
+XTF fb n1 enb en vdd vss gate_tg wn=0.15u wp=0.15u
+XI3 qb q vdd vss gate_inv wn=0.3u wp=0.6u
+.ends control_latch
+
+.subckt control clk rst_n we addr0 addr1 addr2 addr3 din0 din1 din2 din3
++ din4 din5 din6 din7 cal hold aq0 aq1 aq2 aq3 d10 d11 d12 d13 d14 d15 d16
++ d17 d20 d21 d22 d23 d24 d25 d26 d27 wl_en pre_n eq_n wen awin sae vdd vss
+
+* ----------------------------------------------------------------------------
+* Clock buffer and reset gate
+* ----------------------------------------------------------------------------
+XCK1 clk ckn vdd vss gate_inv wn=1.2u wp=2.4u
+XCK2 ckn ckb vdd vss gate_inv wn=2.4u wp=4.8u
+XCKW ckb vss cparasitic c=10f
+
+* every window below starts from ckr, so none opens in reset
+XRG1 ckb rst_n ckrn vdd vss gate_nand2 wn=1.6u wp=1.6u
+XRG2 ckrn ckr vdd vss gate_inv wn=1.6u wp=3.2u
+
+* ----------------------------------------------------------------------------
+* Input registers
+* ----------------------------------------------------------------------------
+* Latches close at the rising edge and hold through the high phase, when
+* the array is accessed. Address and we are gated off during calibration.
+XLA0 addr0 ckn ckb aqr0 aqrb0 vdd vss control_latch
+XLA1 addr1 ckn ckb aqr1 aqrb1 vdd vss control_latch
+XLA2 addr2 ckn ckb aqr2 aqrb2 vdd vss control_latch
+XLA3 addr3 ckn ckb aqr3 aqrb3 vdd vss control_latch
+XLW we ckn ckb weqr weqrb vdd vss control_latch
+XGA0 aqrb0 cal aq0 vdd vss gate_nor2 wn=0.4u wp=1.2u
+XGA1 aqrb1 cal aq1 vdd vss gate_nor2 wn=0.4u wp=1.2u
+XGA2 aqrb2 cal aq2 vdd vss gate_nor2 wn=0.4u wp=1.2u
+XGA3 aqrb3 cal aq3 vdd vss gate_nor2 wn=0.4u wp=1.2u
+XGW weqrb cal w vdd vss gate_nor2 wn=0.4u wp=1.2u
+XGWN w wn_ vdd vss gate_inv wn=0.3u wp=0.6u
+XGCN cal caln vdd vss gate_inv wn=0.3u wp=0.6u
+
+* two data copies, hardened latches
+XC1_0 din0 ckn ckb d10 vdd vss data_latch
+XC2_0 din0 ckn ckb d20 vdd vss data_latch
+XC1_1 din1 ckn ckb d11 vdd vss data_latch
+XC2_1 din1 ckn ckb d21 vdd vss data_latch
+XC1_2 din2 ckn ckb d12 vdd vss data_latch
+XC2_2 din2 ckn ckb d22 vdd vss data_latch
+XC1_3 din3 ckn ckb d13 vdd vss data_latch
+XC2_3 din3 ckn ckb d23 vdd vss data_latch
+XC1_4 din4 ckn ckb d14 vdd vss data_latch
+XC2_4 din4 ckn ckb d24 vdd vss data_latch
+XC1_5 din5 ckn ckb d15 vdd vss data_latch
+XC2_5 din5 ckn ckb d25 vdd vss data_latch
+XC1_6 din6 ckn ckb d16 vdd vss data_latch
+XC2_6 din6 ckn ckb d26 vdd vss data_latch
+XC1_7 din7 ckn ckb d17 vdd vss data_latch
+XC2_7 din7 ckn ckb d27 vdd vss data_latch
+
+* ----------------------------------------------------------------------------
+* Word-line pulse chain
+* ----------------------------------------------------------------------------
+* Seven slow stages and an inverter set Twl, about 1.0 ns at typical.
+* The holding block's delay uses the same stages.
+XP1 ckr p1 vdd vss gate_dly
+XP2 p1  p2 vdd vss gate_dly
+XP3 p2  p3 vdd vss gate_dly
+XP4 p3  p4 vdd vss gate_dly
+XP5 p4  p5 vdd vss gate_dly
+XP6 p5  p6 vdd vss gate_dly
+XP7 p6  p7 vdd vss gate_dly
+XP8 p7  dl vdd vss gate_inv wn=0.3u wp=0.6u
+XP9 dl dln vdd vss gate_inv wn=0.3u wp=0.6u
+XP10 dln dl2 vdd vss gate_inv wn=0.3u wp=0.6u
+
+* alarm-window close, about 0.8 ns after the pulse
+XQ1 dl q1 vdd vss gate_dly
+XQ2 q1 q2 vdd vss gate_dly
+XQ3 q2 q3 vdd vss gate_dly
+XQ4 q3 q4 vdd vss gate_dly
+XQ5 q4 q5 vdd vss gate_dly
+XQ6 q5 q6 vdd vss gate_dly
+XQ7 q6 q7 vdd vss gate_dly
+XQ8 q7 aclose vdd vss gate_dly
+XQ9 aclose aclosen vdd vss gate_inv wn=0.3u wp=0.6u
+
+* ----------------------------------------------------------------------------
+* Word line and write enable
+* ----------------------------------------------------------------------------
+* wl_en = ckr and (pulse or hold)
+XH1 hold holdn vdd vss gate_inv wn=0.3u wp=0.6u
+XH2 dl holdn wlkeep vdd vss gate_nand2
+XH3 ckr wlkeep wlenn vdd vss gate_nand2
+XH4 wlenn wl_en vdd vss gate_inv wn=0.8u wp=1.6u
+
+* wen drives 16 drivers
+XW1 w wl_en wenn vdd vss gate_nand2
+XW2 wenn wen vdd vss gate_inv wn=1.0u wp=2.0u
+
+* ----------------------------------------------------------------------------
+* Precharge and equalise
+* ----------------------------------------------------------------------------
+* Both off through the high phase. In calibration the equaliser stays on
+* while the word line is open, so the lines fall to the read common mode.
+XPR1 ckr prn vdd vss gate_inv wn=0.5u wp=1.0u
+XPR2 prn pre_n vdd vss gate_inv wn=1.5u wp=3.0u
+XEQ1 cal dln eqc vdd vss gate_nand2
+XEQ2 ckr eqc eqn_n vdd vss gate_nand2
+XEQ3 eqn_n eq_n vdd vss gate_inv wn=1.0u wp=2.0u
+
+* ----------------------------------------------------------------------------
+* Sense enable
+* ----------------------------------------------------------------------------
+* A read senses at the chain's fourth stage, a calibration read two gate
+* delays after the pulse. Writes never sense.
+XS1 caln p4 sr vdd vss gate_nand2
+XS2 cal dl2 sc vdd vss gate_nand2
+XS3 sr sc sgo vdd vss gate_nand2
+XS4 ckr sgo wn_ saen vdd vss gate_nand3
+XS5 saen sa1 vdd vss gate_inv wn=0.6u wp=1.2u
+XS6 sa1 sa2 vdd vss gate_inv wn=1.2u wp=2.4u
+XS7 sa2 sae vdd vss gate_inv wn=3.0u wp=6.0u
+
+* ----------------------------------------------------------------------------
+* Alarm window
+* ----------------------------------------------------------------------------
+* Opens four stages after the edge, once the drivers have settled.
+XA1 w p4 awu vdd vss gate_nand2
+XA2 ckr aclosen awv vdd vss gate_nand2
+XA3 awu awv awin vdd vss gate_nor2 wn=0.4u wp=1.2u
+
+.ends control

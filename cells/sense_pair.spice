@@ -1,0 +1,117 @@
+* ============================================================================
+* sense_pair.spice
+* Two trimmed StrongARM sense amplifiers of one bit
+* ============================================================================
+.include gates.spice
+
+* ----------------------------------------------------------------------------
+* Trim capacitor unit
+* ----------------------------------------------------------------------------
+* NMOS capacitor with its gate on a latch node. Its channel forms while the
+* control node c is low and the latch node is high, and is gone while c is
+* high, so a low c switches the unit in.
+.subckt sense_pair_unit g c vss
+XMC c g c vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends sense_pair_unit
+
+* ----------------------------------------------------------------------------
+* Trim capacitor half unit
+* ----------------------------------------------------------------------------
+.subckt sense_pair_half g c vss
+XMC c g c vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends sense_pair_half
+
+* ----------------------------------------------------------------------------
+* Amplifier with trim and SR latch
+* ----------------------------------------------------------------------------
+* oa falls when bl is above blb, and the latch then sets dec. Capacitance on
+* oa (trim_p) delays that side and moves the decision toward dec = 0.
+.subckt sense_pair_amp sae bl blb trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 half_p half_n dec vdd vss
+
+* tail, wide for a fast start
+XMT  tail sae vss  vss sg13_lv_nmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u pd=6.68u
+
+* input pair, large area for matching
+XMIA da   bl  tail vss sg13_lv_nmos w=4u   l=0.4u  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XMIB db   blb tail vss sg13_lv_nmos w=4u   l=0.4u  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+
+* latch nmos, longer than minimum for matching
+XMNA oa   ob  da   vss sg13_lv_nmos w=1u   l=0.2u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMNB ob   oa  db   vss sg13_lv_nmos w=1u   l=0.2u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* latch pmos
+XMPA oa   ob  vdd  vdd sg13_lv_pmos w=1u   l=0.2u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMPB ob   oa  vdd  vdd sg13_lv_pmos w=1u   l=0.2u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* reset of latch and input drains
+XMRA oa   sae vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRB ob   sae vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRC da   sae vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRD db   sae vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* trim controls, low while switched in
+XIP0 trim_p0 cp0 vdd vss gate_inv wn=0.15u wp=0.3u
+XIP1 trim_p1 cp1 vdd vss gate_inv wn=0.15u wp=0.3u
+XIP2 trim_p2 cp2 vdd vss gate_inv wn=0.15u wp=0.3u
+XIP3 trim_p3 cp3 vdd vss gate_inv wn=0.15u wp=0.3u
+XIPH half_p  cph vdd vss gate_inv wn=0.15u wp=0.3u
+XIN0 trim_n0 cn0 vdd vss gate_inv wn=0.15u wp=0.3u
+XIN1 trim_n1 cn1 vdd vss gate_inv wn=0.15u wp=0.3u
+XIN2 trim_n2 cn2 vdd vss gate_inv wn=0.15u wp=0.3u
+XIN3 trim_n3 cn3 vdd vss gate_inv wn=0.15u wp=0.3u
+XINH half_n  cnh vdd vss gate_inv wn=0.15u wp=0.3u
+
+* p trim on oa
+XCP0  oa cp0 vss sense_pair_unit
+XCP1A oa cp1 vss sense_pair_unit
+XCP1B oa cp1 vss sense_pair_unit
+XCP2A oa cp2 vss sense_pair_unit
+XCP2B oa cp2 vss sense_pair_unit
+XCP2C oa cp2 vss sense_pair_unit
+XCP2D oa cp2 vss sense_pair_unit
+XCP3A oa cp3 vss sense_pair_unit
+XCP3B oa cp3 vss sense_pair_unit
+XCP3C oa cp3 vss sense_pair_unit
+XCP3D oa cp3 vss sense_pair_unit
+XCP3E oa cp3 vss sense_pair_unit
+XCP3F oa cp3 vss sense_pair_unit
+XCP3G oa cp3 vss sense_pair_unit
+XCP3H oa cp3 vss sense_pair_unit
+XCPH  oa cph vss sense_pair_half
+
+* n trim on ob
+XCN0  ob cn0 vss sense_pair_unit
+XCN1A ob cn1 vss sense_pair_unit
+XCN1B ob cn1 vss sense_pair_unit
+XCN2A ob cn2 vss sense_pair_unit
+XCN2B ob cn2 vss sense_pair_unit
+XCN2C ob cn2 vss sense_pair_unit
+XCN2D ob cn2 vss sense_pair_unit
+XCN3A ob cn3 vss sense_pair_unit
+XCN3B ob cn3 vss sense_pair_unit
+XCN3C ob cn3 vss sense_pair_unit
+XCN3D ob cn3 vss sense_pair_unit
+XCN3E ob cn3 vss sense_pair_unit
+XCN3F ob cn3 vss sense_pair_unit
+XCN3G ob cn3 vss sense_pair_unit
+XCN3H ob cn3 vss sense_pair_unit
+XCNH  ob cnh vss sense_pair_half
+
+* NAND SR latch, holds dec while the latch resets high
+XLA oa decb dec  vdd vss gate_nand2 wn=0.4u wp=0.6u
+XLB ob dec  decb vdd vss gate_nand2 wn=0.4u wp=0.6u
+
+* wire loads
+XCWA oa vss cparasitic c=2f
+XCWB ob vss cparasitic c=2f
+
+.ends sense_pair_amp
+
+* ----------------------------------------------------------------------------
+* Pair of one bit
+* ----------------------------------------------------------------------------
+.subckt sense_pair sae bl1 blb1 bl2 blb2 trim_p10 trim_p11 trim_p12 trim_p13 trim_n10 trim_n11 trim_n12 trim_n13 half_p1 half_n1 trim_p20 trim_p21 trim_p22 trim_p23 trim_n20 trim_n21 trim_n22 trim_n23 half_p2 half_n2 dec1 dec2 vdd vss
+XA1 sae bl1 blb1 trim_p10 trim_p11 trim_p12 trim_p13 trim_n10 trim_n11 trim_n12 trim_n13 half_p1 half_n1 dec1 vdd vss sense_pair_amp
+XA2 sae bl2 blb2 trim_p20 trim_p21 trim_p22 trim_p23 trim_n20 trim_n21 trim_n22 trim_n23 half_p2 half_n2 dec2 vdd vss sense_pair_amp
+XCW1 sae vss cparasitic c=3f
+.ends sense_pair

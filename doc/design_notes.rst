@@ -1,0 +1,61 @@
+============
+Design notes
+============
+
+1 Failures met and their fixes
+==============================
+
+Each design or bench failure met while the macro was built is kept here with
+its cause and its fix, in the order in which it was met.
+
+1.1 Delay stage parameter named ln
+----------------------------------
+
+The slow inverter of the pulse chains first took its channel lengths as
+parameters ln and lp. ngspice read ln as its natural-logarithm function, so
+every device of the stage failed to evaluate. The parameters are now lngate
+and lpgate.
+
+1.2 Benches simulated twice
+---------------------------
+
+A deck with a transient card and a control block that calls run was simulated
+twice in batch mode, once by the control block and once more after it. The
+whole-macro benches end their control block with quit.
+
+1.3 Measures not visible to the control block
+---------------------------------------------
+
+Figures that sum many checks (errors, stray_enables) were first built from
+.meas cards. Their results are printed but are not vectors in the control
+block, so the sums failed. Every measure that a sum uses is now a meas command
+inside the control block, after run, and a measure that finds nothing leaves
+no vector, so the sum and the run fail.
+
+1.4 KLU and the co-simulated logic
+----------------------------------
+
+With the KLU solver the whole-macro benches stopped at the first clock edge
+with 'Timestep too small'. The same deck without KLU ran through. The benches
+use the default sparse solver.
+
+1.5 Start-up clock ahead of the supply
+--------------------------------------
+
+The first start-up bench ran the clock at full swing from time zero while the
+supply ramped from 0 V, and stopped at the first clock edge with 'Timestep too
+small' once KLU and a larger time step were in use. The clock now starts once
+the supply is up, as a core's clock would. Both this change and the solver of
+section 1.4 were made before the next run, so it is not known which one
+mended it.
+
+1.6 Supply node read as a parameter
+-----------------------------------
+
+The first whole-macro runs left the macro and the logic's buffers unpowered
+with no warning. ngspice 45 reads every node from the 100th on of an instance
+line as a parameter when a .param of the same name exists, so the supply
+node vdd, node 202 of the macro's instance and node 181 of the logic's, became
+an unconnected node of its own. The start-up bench passed on that dead macro.
+The benches now name the supply node supply, and the logic's own test deck
+fails if its supply node is named vdd.

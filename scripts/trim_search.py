@@ -1,0 +1,446 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim_search.py
+# Offset trim search and offset measurement of a sense pair
+# ============================================================================
+"""Runs the calibration search on both amplifiers of a sense pair in ngspice,
+then measures their offsets, and prints the figures of the worse amplifier."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# Read common mode below vdd at sense enable. An estimate, to be replaced by
+# the split measured at the slowest word.
+READ_CM_DROP = 0.06
+
+LANES = 2
+BITS = 4
+FULL_SCALE = 2**BITS - 1
+VOTES = 3
+
+# ----------------------------------------------------------------------------
+# Bench timing and loads
+# ----------------------------------------------------------------------------
+START = 0.5e-9          # first sense enable
+PERIOD = 4.0e-9         # one decision
+SAE_HIGH = 2.5e-9       # evaluate, then reset for the rest of the period
+SAMPLE = 2.3e-9         # dec sampled this long after sense enable rises
+CHANGE = 2.9e-9         # inputs and codes move this long after sense enable rises
+EDGE = 80e-12
+LINE_RESISTANCE = 2e3
+LINE_CAPACITANCE = "25f"
+DEC_LOAD = "5f"
+DOUT_LOAD = "20f"
+CODE_RESISTANCE = 1e3
+MAX_STEP = "250p"
+
+# ----------------------------------------------------------------------------
+# Offset measurement
+# ----------------------------------------------------------------------------
+# The first pass spans the whole trim range at both ends, and each later pass
+# divides the bracket that the one before found.
+SPAN = 0.15
+FIRST_POINTS = 16
+LATER_POINTS = 15
+PASSES = 3
+
+# segments of a measurement run, in run order
+SEGMENTS = ("zero", "final", "full_p", "full_n")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Code:
+    """A trim setting: sign +1 is the p side, half puts the half unit opposite."""
+
+    sign: int = 1
+    magnitude: int = 0
+    half: bool = False
+
+    def pins(self):
+        p_bits = self.magnitude if self.sign > 0 else 0
+        n_bits = self.magnitude if self.sign < 0 else 0
+        levels = {f"trim_p{bit}": (p_bits >> bit) & 1 for bit in range(BITS)}
+        levels |= {f"trim_n{bit}": (n_bits >> bit) & 1 for bit in range(BITS)}
+        levels["half_p"] = int(self.half and self.sign < 0)
+        levels["half_n"] = int(self.half and self.sign > 0)
+        return levels
+
+    def label(self):
+        return ("p" if self.sign > 0 else "n") + str(self.magnitude) + ("h" if self.half else "")
+
+
+ZERO = Code()
+
+
+def majority(decisions):
+    if len(decisions) != VOTES or any(value not in (0, 1) for value in decisions):
+        raise BenchError(f"a vote needs {VOTES} decisions of 0 or 1, got {decisions}")
+    return int(sum(decisions) * 2 > VOTES)
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+def search(decide, lanes=LANES):
+    """Sign-magnitude successive approximation of all lanes together.
+
+    decide(codes) applies one code to each lane and returns the VOTES counted
+    decisions of each lane (1 where dec went high with equal inputs)."""
+    votes = [majority(lane) for lane in decide([ZERO] * lanes)]
+
+    # dec = 1 with equal inputs calls for p trim, which moves toward dec = 0
+    signs = [1 if vote else -1 for vote in votes]
+    magnitudes = [0] * lanes
+
+    for bit in reversed(range(BITS)):
+        trials = [Code(sign, magnitude | 1 << bit, True) for sign, magnitude in zip(signs, magnitudes)]
+        votes = [majority(lane) for lane in decide(trials)]
+        for lane in range(lanes):
+            if votes[lane] == (signs[lane] > 0):
+                magnitudes[lane] = trials[lane].magnitude
+
+    return [Code(sign, magnitude) for sign, magnitude in zip(signs, magnitudes)]
+
+
+# ----------------------------------------------------------------------------
+# Flip point
+# ----------------------------------------------------------------------------
+def first_points():
+    step = 2 * SPAN / (FIRST_POINTS - 1)
+    return [-SPAN + step * index for index in range(FIRST_POINTS)]
+
+
+def bracket(points, decisions, low=None, high=None):
+    """The bracket of the flip from dec = 0 to dec = 1 among ascending points.
+
+    Without low and high the outer points are part of the run and must decide
+    0 and 1. The count of zeros places the flip, so a stray decision next to
+    the flip moves it by one point at most."""
+    if len(points) != len(decisions):
+        raise BenchError("points and decisions differ in number")
+    if low is None:
+        if decisions[0] != 0 or decisions[-1] != 1:
+            raise BenchError(f"no flip within +-{SPAN * 1e3:.0f} mV")
+        zeros = sum(1 for value in decisions if value == 0)
+        return points[zeros - 1], points[zeros]
+    edges = [low, *points, high]
+    zeros = sum(1 for value in decisions if value == 0)
+    return edges[zeros], edges[zeros + 1]
+
+
+def inner_points(low, high):
+    step = (high - low) / (LATER_POINTS + 1)
+    return [low + step * (index + 1) for index in range(LATER_POINTS)]
+
+
+def flip_points(measure, runs):
+    """Input difference (bl - blb) at the flip of every run, by passes.
+
+    runs is a list of (lane, code). measure(plan) takes one ascending list of
+    input differences for each run and returns their decisions."""
+    plan = [first_points() for _ in runs]
+    found = [bracket(points, decisions) for points, decisions in zip(plan, measure(plan))]
+    for _ in range(PASSES - 1):
+        plan = [inner_points(*edges) for edges in found]
+        found = [bracket(points, decisions, *edges) for points, decisions, edges in zip(plan, measure(plan), found)]
+    return [(low + high) / 2 for low, high in found]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def lane_figures(flips):
+    """Figures of one amplifier in mV from its flip points in V."""
+    zero, final, full_p, full_n = (flips[name] * 1e3 for name in SEGMENTS)
+    return {
+        "offset_mv": abs(zero),
+        "residual_mv": abs(final),
+        "lsb_mv": (full_p - full_n) / (2 * FULL_SCALE),
+        "range_mv": min(full_p - zero, zero - full_n),
+    }
+
+
+def worst(first, second):
+    """The worse amplifier's figures. A coarser step is the worse one, since it
+    leaves more residual, while the range figure holds the fine side."""
+    return {
+        "offset_mv": max(first["offset_mv"], second["offset_mv"]),
+        "residual_mv": max(first["residual_mv"], second["residual_mv"]),
+        "lsb_mv": max(first["lsb_mv"], second["lsb_mv"]),
+        "range_mv": min(first["range_mv"], second["range_mv"]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# ngspice log
+# ----------------------------------------------------------------------------
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def parse_log(text, names):
+    """Values of the named measures in an ngspice log. Every name must appear
+    once with a number."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if not match or match[1] not in names:
+            continue
+        if match[1] in values:
+            raise BenchError(f"measure {match[1]} appears twice")
+        if not re.fullmatch(NUMBER, match[2]):
+            raise BenchError(f"measure {match[1]} is not a number: {match[2]!r}")
+        values[match[1]] = float(match[2])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{len(missing)} measures missing, first {missing[0]}")
+    return values
+
+
+def level(value, split, supply):
+    """A sampled dec as 0 or 1. It fails on a level away from both rails, on
+    latch nodes (oa - ob) less than half the supply apart, and where the two
+    disagree, since the SR latch then still shows an earlier decision."""
+    if abs(split) < supply / 2:
+        raise BenchError(f"latch nodes {split * 1e3:.0f} mV apart have not resolved")
+    if value > 0.8 * supply and split < 0:
+        return 1
+    if value < 0.2 * supply and split > 0:
+        return 0
+    raise BenchError(f"dec at {value:.3f} V does not follow latch nodes {split * 1e3:.0f} mV apart")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+@dataclass
+class Slot:
+    """One sense enable: a code and an input difference for each lane."""
+
+    codes: list
+    differences: list
+    counted: bool = True
+
+
+def rise_time(index):
+    return START + index * PERIOD
+
+
+def pwl(levels, form):
+    """A stepwise source that moves to each slot's level during reset."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            moved = rise_time(index - 1) + CHANGE
+            points += [(moved, levels[index - 1]), (moved + EDGE, levels[index])]
+    return "pwl(" + " ".join(f"{time:.4g} {form(value)}" for time, value in points) + ")"
+
+
+def half_difference(sign):
+    return lambda value: f"{sign * value / 2:.9g}"
+
+
+def logic_level(value):
+    return "{vdd}" if value else "0"
+
+
+def deck(slots, header, netlist, element, title):
+    lines = [
+        f"* trim search, {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{element}"',
+        ".option reltol=1e-4",
+        "",
+        "* supplies and read common mode",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vcm cm 0 {{vdd-{READ_CM_DROP}}}",
+        "",
+        "* sense enable through an inverter of the kit's inv_2 size",
+        f"vclk clk 0 pulse({{vdd}} 0 {START - EDGE / 2:.4g} {EDGE:.4g} {EDGE:.4g} {SAE_HIGH - EDGE:.4g} {PERIOD:.4g})",
+        "rclk clk clkr 200",
+        "XMSP sae clkr vdd vdd sg13_lv_pmos w=2.24u l=0.13u as=0.7616p ad=0.7616p ps=5.16u pd=5.16u",
+        "XMSN sae clkr vss vss sg13_lv_nmos w=1.48u l=0.13u as=0.5032p ad=0.5032p ps=3.64u pd=3.64u",
+    ]
+
+    for lane in range(LANES):
+        number = lane + 1
+        differences = [slot.differences[lane] for slot in slots]
+        lines += [
+            "",
+            f"* bit lines of amplifier {number}",
+            f"vbl{number} bls{number} cm {pwl(differences, half_difference(1))}",
+            f"vblb{number} blbs{number} cm {pwl(differences, half_difference(-1))}",
+            f"rbl{number} bls{number} bl{number} {LINE_RESISTANCE:g}",
+            f"rblb{number} blbs{number} blb{number} {LINE_RESISTANCE:g}",
+            f"XCBL{number} bl{number} vss cparasitic c={LINE_CAPACITANCE}",
+            f"XCBLB{number} blb{number} vss cparasitic c={LINE_CAPACITANCE}",
+            "",
+            f"* trim code of amplifier {number}",
+        ]
+        for pin in Code().pins():
+            levels = [slot.codes[lane].pins()[pin] for slot in slots]
+            name = pin.replace("_", "") + str(number)
+            node = f"{pin[:-1]}{number}{pin[-1]}" if pin.startswith("trim") else f"{pin}{number}"
+            lines += [
+                f"v{name} {node}s 0 {pwl(levels, logic_level)}",
+                f"r{name} {node}s {node} {CODE_RESISTANCE:g}",
+            ]
+
+    ports = ["sae", "bl1", "blb1", "bl2", "blb2"]
+    for number in (1, 2):
+        ports += [f"trim_p{number}{bit}" for bit in range(BITS)]
+        ports += [f"trim_n{number}{bit}" for bit in range(BITS)]
+        ports += [f"half_p{number}", f"half_n{number}"]
+    ports += ["dec1", "dec2", "vdd", "vss"]
+    lines += [
+        "",
+        "* sense pair, C-element and loads",
+        "XDUT " + " ".join(ports) + " sense_pair",
+        "XCE dec1 dec2 dout vdd vss c_element",
+        f"XCD1 dec1 vss cparasitic c={DEC_LOAD}",
+        f"XCD2 dec2 vss cparasitic c={DEC_LOAD}",
+        f"XCDO dout vss cparasitic c={DOUT_LOAD}",
+        "",
+        "* decisions",
+        ".save v(dec1) v(dec2) v(vdd) v(xdut.xa1.oa) v(xdut.xa1.ob) v(xdut.xa2.oa) v(xdut.xa2.ob)",
+        f".tran {MAX_STEP} {rise_time(len(slots)):.4g}",
+        f".meas tran supply find v(vdd) at={START:.4g}",
+    ]
+    for index in range(len(slots)):
+        at = f"at={rise_time(index) + SAMPLE:.4g}"
+        for number in (1, 2):
+            lines.append(f".meas tran {measure_name(number, index)} find v(dec{number}) {at}")
+            for node in ("oa", "ob"):
+                lines.append(f".meas tran {node_name(node, number, index)} find v(xdut.xa{number}.{node}) {at}")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def measure_name(number, index):
+    return f"dec{number}_{index:03d}"
+
+
+def node_name(node, number, index):
+    return f"{node}{number}_{index:03d}"
+
+
+def slot_decisions(text, slots):
+    """Decisions of each lane in the counted slots, from a run's log."""
+    names = ["supply"]
+    for index in range(len(slots)):
+        for number in range(1, LANES + 1):
+            names += [measure_name(number, index), node_name("oa", number, index), node_name("ob", number, index)]
+    values = parse_log(text, names)
+    supply = values["supply"]
+    result = [[] for _ in range(LANES)]
+    for index, slot in enumerate(slots):
+        if slot.counted:
+            for lane in range(LANES):
+                number = lane + 1
+                split = values[node_name("oa", number, index)] - values[node_name("ob", number, index)]
+                result[lane].append(level(values[measure_name(number, index)], split, supply))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+class Bench:
+    def __init__(self, folder, header, netlist, element):
+        self.folder, self.header, self.netlist, self.element = folder, header, netlist, element
+        self.runs = 0
+
+    def simulate(self, slots, title):
+        self.runs += 1
+        stem = self.folder / f"trim_{self.runs:02d}"
+        stem.with_suffix(".sp").write_text(deck(slots, self.header, self.netlist, self.element, title))
+        with open(stem.with_suffix(".log"), "w") as log:
+            done = subprocess.run(["ngspice", "-b", stem.with_suffix(".sp").name],
+                                  cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        text = stem.with_suffix(".log").read_text(errors="replace")
+        if done.returncode != 0:
+            raise BenchError(f"ngspice failed on {stem.name}.sp (exit {done.returncode})")
+        return slot_decisions(text, slots)
+
+    def decide(self, codes):
+        """One search step: the new code, one decision to settle, VOTES counted."""
+        slots = [Slot(list(codes), [0.0] * LANES, counted=False)]
+        slots += [Slot(list(codes), [0.0] * LANES) for _ in range(VOTES)]
+        return self.simulate(slots, "search step " + " ".join(code.label() for code in codes))
+
+    def measure(self, codes, plan):
+        """Decisions at planned input differences. Both lanes run their own
+        list of segments side by side, each segment led by a settling slot."""
+        slots = []
+        for segment in range(len(codes[0])):
+            count = len(plan[0][segment])
+            here = [codes[lane][segment] for lane in range(LANES)]
+            slots.append(Slot(here, [plan[lane][segment][0] for lane in range(LANES)], counted=False))
+            slots += [Slot(here, [plan[lane][segment][index] for lane in range(LANES)]) for index in range(count)]
+        decisions = self.simulate(slots, "offset")
+        result, position = [[] for _ in range(LANES)], 0
+        for segment in range(len(codes[0])):
+            count = len(plan[0][segment])
+            for lane in range(LANES):
+                result[lane].append(decisions[lane][position:position + count])
+            position += count
+        return result
+
+
+def measured_flips(bench, finals):
+    """Flip points of every lane at its segments' codes, halves released."""
+    codes = []
+    for final in finals:
+        codes.append([ZERO, final, Code(1, FULL_SCALE), Code(-1, FULL_SCALE)])
+    runs = [(lane, segment) for lane in range(LANES) for segment in range(len(SEGMENTS))]
+
+    def measure(plan):
+        by_lane = [[plan[runs.index((lane, segment))] for segment in range(len(SEGMENTS))] for lane in range(LANES)]
+        decisions = bench.measure(codes, by_lane)
+        return [decisions[lane][segment] for lane, segment in runs]
+
+    flips = flip_points(measure, runs)
+    return [{name: flips[runs.index((lane, index))] for index, name in enumerate(SEGMENTS)} for lane in range(LANES)]
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    except KeyError as missing:
+        print(f"trim_search: {missing} is not set", file=sys.stderr)
+        return 2
+    element = (Path(__file__).resolve().parent.parent / "cells" / "c_element.spice")
+
+    bench = Bench(folder, header, netlist, element)
+    try:
+        finals = search(bench.decide)
+        flips = measured_flips(bench, finals)
+    except BenchError as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        return 1
+
+    lanes = [lane_figures(lane) for lane in flips]
+    for number, (final, lane) in enumerate(zip(finals, lanes), 1):
+        print(f"# amplifier {number}: code {final.label()}, "
+              + ", ".join(f"{name} {value:.3f}" for name, value in lane.items()))
+    for name, value in worst(*lanes).items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+# ============================================================================
+# test_macro_benches.py
+# Tests of the whole-macro bench script
+# ============================================================================
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import make_macro_benches as benches  # noqa: E402
+
+
+def level_at(pwl_text, time_ns):
+    """The level (0 or 1) of a generated PWL source at a time, by its points."""
+    numbers = re.findall(r"([\d.]+)n? (\{vdd\}|0)", pwl_text)
+    points = [(float(time), value != "0") for time, value in numbers]
+    level = points[0][1]
+    for time, value in points:
+        if time <= time_ns:
+            level = value
+    return int(level)
+
+
+def test_checkerboard_words():
+    accesses = benches.checkerboard_accesses()
+    assert len(accesses) == 64
+    assert accesses[0] == (True, 0, 0x55) and accesses[1] == (True, 1, 0xAA)
+    assert accesses[16] == (False, 0, 0x55)
+    assert accesses[32] == (True, 0, 0xAA) and accesses[49] == (False, 1, 0x55)
+
+
+def test_inputs_set_up_and_held_at_their_edge():
+    accesses = [(True, 5, 0x81), (False, 10, 0x00)]
+    pins = benches.schedule(accesses)
+    first = benches.first_access()
+    for cycle, (write, address, data) in enumerate(accesses, start=first):
+        # set up before the rising edge and held for a while after it
+        for time in (benches.edge(cycle) - 0.5, benches.edge(cycle) + 1.0):
+            assert level_at(benches.pwl(pins["we"]), time) == int(write)
+            for bit in range(4):
+                assert level_at(benches.pwl(pins[f"addr{bit}"]), time) == (address >> bit) & 1
+        if write:
+            for bit in range(8):
+                assert level_at(benches.pwl(pins[f"din{bit}"]), benches.edge(cycle)) == (data >> bit) & 1
+
+
+def test_read_checks_expect_written_data():
+    accesses = [(True, 3, 0xA5), (False, 3, 0xA5)]
+    checks = benches.read_checks(accesses)
+    assert [expected for _, _, expected in checks] == [1, 0, 1, 0, 0, 1, 0, 1]
+    assert {cycle for cycle, _, _ in checks} == {benches.first_access() + 1}
+
+
+def test_errors_count_planned_less_confirmed():
+    text = benches.macro()
+    assert "let errors = 256 - confirmed" in text
+    assert len(re.findall(r"(?m)^let confirmed = confirmed \+", text)) == 256
+
+
+def worst_of(values):
+    """Runs the generated ngspice lines that pick the worst access, in Python."""
+    lines = [line for line in benches.access().split("\n") if line.startswith("let worst")]
+    scope = {f"acc_{bit}_{number}": 0.0 for bit in range(8) for number in range(3)}
+    scope.update(values)
+    for line in lines:
+        expression = line.split("=", 1)[1].replace(" gt ", " > ").replace(" le ", " <= ")
+        scope["worst"] = eval(expression, {}, scope)
+    return scope["worst"]
+
+
+def test_worst_access_in_both_orders():
+    assert worst_of({"acc_0_0": 2.0e-9, "acc_7_2": 3.0e-9}) == 3.0e-9
+    assert worst_of({"acc_0_0": 3.0e-9, "acc_7_2": 2.0e-9}) == 3.0e-9
+
+
+def test_calibration_cycles_count_from_first_edge_after_release():
+    _, _, release = benches.stimulus([])
+    line = next(line for line in benches.calibration_measures(release) if line.startswith("let cal_cycles"))
+    first_edge = float(re.search(r"t_cal_done - ([\d.e-]+)", line)[1])
+    assert first_edge > release * 1e-9
+    assert first_edge - release * 1e-9 < benches.PERIOD * 1e-9
+
+
+def test_garbled_access_list_fails():
+    with pytest.raises((TypeError, ValueError)):
+        benches.read_checks([(False, 3)])
