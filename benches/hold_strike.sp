@@ -4,11 +4,13 @@ hold_strike: single-node strikes on a DICE cell in hold
 * Single-node strikes on one held DICE cell
 * ============================================================================
 * Each strike is a double exponential with 40 ps rise and 380 ps fall time
-* constants. The amplitude is 200 uA / 0.6866, so that the pulse itself
-* peaks at 200 uA (about 99 fC).
+* constants. Its amplitude is 200 uA / 0.6866, so that the pulse itself
+* peaks at 200 uA (99 fC). The cell is held with its word line low and its
+* lines precharged, and it is set to each state by a write.
 
 .include ../cells/dice_cell.spice
 .include ../cells/write_driver.spice
+.include ../cells/precharge.spice
 
 .param ipk  = {200u/0.6866}
 .param tr   = 40p
@@ -20,7 +22,7 @@ hold_strike: single-node strikes on a DICE cell in hold
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* word line, write enable, data and precharge, all through 300 ohm
+* word line, write enable, data and precharge, each through 300 ohm
 Vwl  wl_s  0 PWL(0 0  1.4n 0  1.48n {vdd}  2.4n {vdd}  2.48n 0
 +                    50.4n 0 50.48n {vdd} 51.4n {vdd} 51.48n 0)
 Vwen wen_s 0 PWL(0 0  1.2n 0  1.28n {vdd}  3.0n {vdd}  3.08n 0
@@ -42,13 +44,11 @@ XC wl bl1 blb1 bl2 blb2 vdd vss dice_cell
 XW1 d wen bl1 blb1 vdd vss write_driver
 XW2 d wen bl2 blb2 vdd vss write_driver
 
-* precharge stand-in, on except around the writes
-XMPR1 bl1  pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR2 blb1 pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR3 bl2  pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR4 blb2 pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* precharge and equaliser, on except around the writes
+XPRE1 pre_n pre_n bl1 blb1 vdd precharge
+XPRE2 pre_n pre_n bl2 blb2 vdd precharge
 
-* bit-line wire, 16 cells and 40 um
+* column load, wire and fifteen more cells
 XCW1 bl1  vss cparasitic c=25f
 XCW2 blb1 vss cparasitic c=25f
 XCW3 bl2  vss cparasitic c=25f

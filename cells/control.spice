@@ -96,10 +96,14 @@ XQ9 aclose aclosen vdd vss gate_inv wn=0.3u wp=0.6u
 * ----------------------------------------------------------------------------
 * Word line and write enable
 * ----------------------------------------------------------------------------
-* wl_en = ckr and (pulse or hold)
+* A calibration read keeps the word line closed. An open cell discharges a
+* pair by several hundred mV within the pulse, more than the PMOS equaliser
+* can hold together, so the amplifiers would not see equal inputs.
+
+* wl_en = ckr and not cal and (pulse or hold)
 XH1 hold holdn vdd vss gate_inv wn=0.3u wp=0.6u
 XH2 dl holdn wlkeep vdd vss gate_nand2
-XH3 ckr wlkeep wlenn vdd vss gate_nand2
+XH3 ckr wlkeep caln wlenn vdd vss gate_nand3
 XH4 wlenn wl_en vdd vss gate_inv wn=0.8u wp=1.6u
 
 * wen drives 16 drivers
@@ -110,7 +114,7 @@ XW2 wenn wen vdd vss gate_inv wn=1.0u wp=2.0u
 * Precharge and equalise
 * ----------------------------------------------------------------------------
 * Both off through the high phase. In calibration the equaliser stays on
-* while the word line is open, so the lines fall to the read common mode.
+* for the length of a word-line pulse and opens before sense enable.
 XPR1 ckr prn vdd vss gate_inv wn=0.5u wp=1.0u
 XPR2 prn pre_n vdd vss gate_inv wn=1.5u wp=3.0u
 XEQ1 cal dln eqc vdd vss gate_nand2
@@ -121,7 +125,7 @@ XEQ3 eqn_n eq_n vdd vss gate_inv wn=1.0u wp=2.0u
 * Sense enable
 * ----------------------------------------------------------------------------
 * A read senses at the chain's fourth stage, a calibration read two gate
-* delays after the pulse. Writes never sense.
+* delays after the equaliser opens. Writes never sense.
 XS1 caln p4 sr vdd vss gate_nand2
 XS2 cal dl2 sc vdd vss gate_nand2
 XS3 sr sc sgo vdd vss gate_nand2

@@ -6,19 +6,48 @@
 .include gates.spice
 
 * ----------------------------------------------------------------------------
-* Disagreement detector of two lines
+* Comparator of two lines
 * ----------------------------------------------------------------------------
-* y = a xor b, built as (a and not b) or (b and not a). The inverters switch
-* low and the NAND inputs switch high, so two lines falling together from
-* the precharge level must be skewed by most of their fall time before y
-* moves. A line driven to the wrong rail passes at once.
+* y = a xor b as a transmission-gate multiplexer, two gate delays from the
+* lines. A skew of a few ps between two lines falling together gives a
+* pulse too short to pass the gates behind it.
 .subckt holding_block_xor a b y vdd vss
-XIA a  an vdd vss gate_inv   wn=0.6u wp=0.3u
-XIB b  bn vdd vss gate_inv   wn=0.6u wp=0.3u
-XTA a  bn ta  vdd vss gate_nand2 wn=0.3u wp=0.8u
-XTB b  an tb  vdd vss gate_nand2 wn=0.3u wp=0.8u
-XY  ta tb y   vdd vss gate_nand2 wn=0.4u wp=0.6u
+XIA a an vdd vss gate_inv wn=0.3u wp=0.6u
+XIB b bn vdd vss gate_inv wn=0.3u wp=0.6u
+XTA bn y a  an vdd vss gate_tg wn=0.3u wp=0.6u
+XTB b  y an a  vdd vss gate_tg wn=0.3u wp=0.6u
 .ends holding_block_xor
+
+* ----------------------------------------------------------------------------
+* Four-input NOR and NAND
+* ----------------------------------------------------------------------------
+* A disagreement pulls the NOR down and the NAND up through their parallel
+* devices. The stacks act only when the copies agree again.
+.subckt holding_block_nor4 a b c d y vdd vss
+* stacked pull-up
+XMPA p1 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPB p2 b p1  vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPC p3 c p2  vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPD y  d p3  vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* parallel pull-down
+XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMND y d vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends holding_block_nor4
+
+.subckt holding_block_nand4 a b c d y vdd vss
+* parallel pull-up
+XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPD y d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* stacked pull-down
+XMNA y  a n1  vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNB n1 b n2  vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNC n2 c n3  vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMND n3 d vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends holding_block_nand4
 
 .subckt holding_block bl10 bl11 bl12 bl13 bl14 bl15 bl16 bl17
 + blb10 blb11 blb12 blb13 blb14 blb15 blb16 blb17
@@ -46,41 +75,33 @@ XXC6 blb16 blb26 xc6 vdd vss holding_block_xor
 XXT7 bl17  bl27  xt7 vdd vss holding_block_xor
 XXC7 blb17 blb27 xc7 vdd vss holding_block_xor
 
-* OR of the sixteen, alternating NOR and NAND
-XO10 xt0 xc0 o10 vdd vss gate_nor2
-XO11 xt1 xc1 o11 vdd vss gate_nor2
-XO12 xt2 xc2 o12 vdd vss gate_nor2
-XO13 xt3 xc3 o13 vdd vss gate_nor2
-XO14 xt4 xc4 o14 vdd vss gate_nor2
-XO15 xt5 xc5 o15 vdd vss gate_nor2
-XO16 xt6 xc6 o16 vdd vss gate_nor2
-XO17 xt7 xc7 o17 vdd vss gate_nor2
-XO20 o10 o11 o20 vdd vss gate_nand2
-XO21 o12 o13 o21 vdd vss gate_nand2
-XO22 o14 o15 o22 vdd vss gate_nand2
-XO23 o16 o17 o23 vdd vss gate_nand2
-XO30 o20 o21 o30 vdd vss gate_nor2
-XO31 o22 o23 o31 vdd vss gate_nor2
-XO40 o30 o31 differ vdd vss gate_nand2
+* OR of the sixteen
+XO10 xt0 xc0 xt1 xc1 agree0 vdd vss holding_block_nor4
+XO11 xt2 xc2 xt3 xc3 agree1 vdd vss holding_block_nor4
+XO12 xt4 xc4 xt5 xc5 agree2 vdd vss holding_block_nor4
+XO13 xt6 xc6 xt7 xc7 agree3 vdd vss holding_block_nor4
+XO20 agree0 agree1 agree2 agree3 differ vdd vss holding_block_nand4
 
 * gated by the alarm window
 XGA differ awin alarmn vdd vss gate_nand2
-XGB alarmn alarmi vdd vss gate_inv
 
 * ----------------------------------------------------------------------------
 * Delay chain
 * ----------------------------------------------------------------------------
 * Seven slow stages and an inverter, as the word-line pulse chain, so the
-* delay is Twl at every corner.
-XD1 alarmi d1 vdd vss gate_dly
+* delay is Twl at every corner. The chain carries the alarm or the latch,
+* because an alarm shorter than about two stages dies in the chain and
+* would leave hold on to the end of the high phase. Such an alarm holds for
+* two delays instead.
+XD0 seton  setn vdd vss gate_inv
+XD1 setn   d1 vdd vss gate_dly
 XD2 d1     d2 vdd vss gate_dly
 XD3 d2     d3 vdd vss gate_dly
 XD4 d3     d4 vdd vss gate_dly
 XD5 d4     d5 vdd vss gate_dly
 XD6 d5     d6 vdd vss gate_dly
-XD7 d6     d7 vdd vss gate_dly
-XD8 d7     delayed  vdd vss gate_inv
-XD9 delayed delayedn vdd vss gate_inv
+XD7 d6     delayed  vdd vss gate_dly
+XD8 delayed delayedn vdd vss gate_inv
 
 * ----------------------------------------------------------------------------
 * OR-AND latch and hold
@@ -101,21 +122,24 @@ XH3 holdn hold vdd vss gate_inv wn=0.6u wp=1.2u
 * ----------------------------------------------------------------------------
 * Alarm pin
 * ----------------------------------------------------------------------------
-* An alarm inside the window is caught in a set latch and registered at the
-* next rising edge, so the core sees it for one whole cycle. The set latch
-* is cleared by a pulse two to three slow stages after that edge, past the
-* register's hold time and before the alarm window can open again.
+* A stretched write is caught in a set latch from hold, which the OR-AND
+* latch keeps at full swing even after a short alarm, and is registered at
+* the next rising edge, so the core sees it for one whole cycle. The set
+* latch is cleared by a pulse from two to four slow stages after that
+* edge, past the register's hold time and before the alarm window opens.
 
 * clear pulse
 XK1 clk k1 vdd vss gate_dly
 XK2 k1  k2 vdd vss gate_dly
 XK3 k2  k3 vdd vss gate_dly
-XK4 k2 k3 clearn vdd vss gate_nand2
-XK5 clearn rst_n clear vdd vss gate_nand2
+XK4 k3  k4 vdd vss gate_dly
+XK5 k4  k4n vdd vss gate_inv
+XK6 k2 k4n clearn vdd vss gate_nand2
+XK7 clearn rst_n clear vdd vss gate_nand2
 
 * set latch
-XS1 clear  caughtn caught  vdd vss gate_nor2
-XS2 alarmi caught  caughtn vdd vss gate_nor2
+XS1 clear caughtn caught  vdd vss gate_nor2
+XS2 hold  caught  caughtn vdd vss gate_nor2
 
 * edge-triggered register with clear, six NAND gates
 XF1 f4 f2 f1              vdd vss gate_nand2

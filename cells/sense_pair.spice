@@ -5,20 +5,19 @@
 .include gates.spice
 
 * ----------------------------------------------------------------------------
-* Trim capacitor unit
+* Trim capacitor unit and half unit
 * ----------------------------------------------------------------------------
-* NMOS capacitor with its gate on a latch node. Its channel forms while the
-* control node c is low and the latch node is high, and is gone while c is
-* high, so a low c switches the unit in.
+* An NMOS capacitor with its gate on a latch node and its source and drain on
+* a control node. The channel forms while the control is low and the latch
+* node is high, so a low control switches the unit in. The width sets a
+* step of about 2.2 mV at slow and sf, where the step is least.
 .subckt sense_pair_unit g c vss
-XMC c g c vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMC c g c vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 .ends sense_pair_unit
 
-* ----------------------------------------------------------------------------
-* Trim capacitor half unit
-* ----------------------------------------------------------------------------
+* half the unit's width, for rounding during the search
 .subckt sense_pair_half g c vss
-XMC c g c vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMC c g c vss sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
 .ends sense_pair_half
 
 * ----------------------------------------------------------------------------
@@ -28,28 +27,31 @@ XMC c g c vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * oa (trim_p) delays that side and moves the decision toward dec = 0.
 .subckt sense_pair_amp sae bl blb trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 half_p half_n dec vdd vss
 
-* tail, wide for a fast start
-XMT  tail sae vss  vss sg13_lv_nmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u pd=6.68u
+* tail, moderate to hold the input overdrive down
+XMT  tail sae vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* input pair, large area for matching
-XMIA da   bl  tail vss sg13_lv_nmos w=4u   l=0.4u  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
-XMIB db   blb tail vss sg13_lv_nmos w=4u   l=0.4u  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+* input pair, area for matching
+XMIA da   bl  tail vss sg13_lv_nmos w=8u   l=0.4u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+XMIB db   blb tail vss sg13_lv_nmos w=8u   l=0.4u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
-* latch nmos, longer than minimum for matching
-XMNA oa   ob  da   vss sg13_lv_nmos w=1u   l=0.2u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMNB ob   oa  db   vss sg13_lv_nmos w=1u   l=0.2u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* latch nmos, area for matching
+* Its threshold mismatch reaches the input almost one to one, since the input
+* pair leaves saturation early at a common mode near vdd.
+XMNA oa   ob  da   vss sg13_lv_nmos w=10u  l=0.3u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+XMNB ob   oa  db   vss sg13_lv_nmos w=10u  l=0.3u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
 
-* latch pmos
-XMPA oa   ob  vdd  vdd sg13_lv_pmos w=1u   l=0.2u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMPB ob   oa  vdd  vdd sg13_lv_pmos w=1u   l=0.2u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* latch pmos, longer for matching
+XMPA oa   ob  vdd  vdd sg13_lv_pmos w=4u   l=0.3u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMPB ob   oa  vdd  vdd sg13_lv_pmos w=4u   l=0.3u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* reset of latch and input drains
-XMRA oa   sae vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMRB ob   sae vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMRC da   sae vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMRD db   sae vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+* reset and equaliser, wide enough that no decision leaves an imbalance
+XMRA oa   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMRB ob   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMRC da   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMRD db   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMEQ oa   sae ob   vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* trim controls, low while switched in
+* trim controls, minimum, static
 XIP0 trim_p0 cp0 vdd vss gate_inv wn=0.15u wp=0.3u
 XIP1 trim_p1 cp1 vdd vss gate_inv wn=0.15u wp=0.3u
 XIP2 trim_p2 cp2 vdd vss gate_inv wn=0.15u wp=0.3u
@@ -97,9 +99,19 @@ XCN3G ob cn3 vss sense_pair_unit
 XCN3H ob cn3 vss sense_pair_unit
 XCNH  ob cnh vss sense_pair_half
 
-* NAND SR latch, holds dec while the latch resets high
-XLA oa decb dec  vdd vss gate_nand2 wn=0.4u wp=0.6u
-XLB ob dec  decb vdd vss gate_nand2 wn=0.4u wp=0.6u
+* latch node buffers
+* A NAND input straight on oa or ob loads it by the latch's state and shifts
+* the next decision by about a millivolt. Both nodes dip together to about
+* 0.62 V before they part at a 100 mV split, so the first inverter switches
+* near 0.5 V and never fires on both sides in a read.
+XBA1 oa sa  vdd vss gate_inv wn=1u wp=0.3u
+XBA2 sa san vdd vss gate_inv wn=1u wp=0.6u
+XBB1 ob sb  vdd vss gate_inv wn=1u wp=0.3u
+XBB2 sb sbn vdd vss gate_inv wn=1u wp=0.6u
+
+* NAND SR latch, holds dec through reset, drives the C-element
+XLA san decb dec  vdd vss gate_nand2 wn=0.8u wp=1.2u
+XLB sbn dec  decb vdd vss gate_nand2 wn=0.8u wp=1.2u
 
 * wire loads
 XCWA oa vss cparasitic c=2f

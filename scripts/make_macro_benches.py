@@ -54,8 +54,8 @@ def edge(cycle):
     return FIRST_EDGE + cycle * PERIOD
 
 
-def first_access():
-    return RESET_CYCLES + 1 + CAL_CYCLES
+def first_access(calibrate=True):
+    return RESET_CYCLES + 1 + CAL_CYCLES * calibrate
 
 
 def pwl(levels, start_level=0):
@@ -70,11 +70,11 @@ def pwl(levels, start_level=0):
     return "pwl(" + " ".join(f"{time:.4g}n {'{vdd}' if value else '0'}" for time, value in points) + ")"
 
 
-def schedule(accesses):
+def schedule(accesses, calibrate=True):
     """Per-pin levels by cycle, from (we, address, data) accesses that start at the first access cycle."""
     pins = {name: {} for name in ["we"] + bus("addr", 4) + bus("din", BITS)}
     for index, (write, address, data) in enumerate(accesses):
-        cycle = first_access() + index
+        cycle = first_access(calibrate) + index
         # Inputs for a cycle are set in the cycle before it, and held through its high phase.
         setup = cycle - 1
         pins["we"][setup] = int(write)
@@ -86,9 +86,9 @@ def schedule(accesses):
     return pins
 
 
-def stimulus(accesses, source_ohms=200):
-    pins = schedule(accesses)
-    stop = edge(first_access() + len(accesses)) + 0.5
+def stimulus(accesses, source_ohms=200, calibrate=True):
+    pins = schedule(accesses, calibrate)
+    stop = edge(first_access(calibrate) + len(accesses)) + 0.5
     release = edge(RESET_CYCLES) + HIGH + 1.0
     lines = ["* ----------------------------------------------------------------------------",
              "* Supply, clock and inputs",
@@ -108,18 +108,21 @@ def stimulus(accesses, source_ohms=200):
     return lines, stop, release
 
 
-def instances():
+def instances(calibrate=True):
     codes = []
     for side in ("trim_p", "trim_n"):
         codes += [f"{side}{amplifier}_{bit}" for amplifier in range(AMPLIFIERS) for bit in range(4)]
     codes += bus("half_p", AMPLIFIERS) + bus("half_n", AMPLIFIERS)
     macro = (["clk", "rst_n", "we"] + bus("addr", 4) + bus("din", BITS) + bus("dout", BITS) + ["alarm", "cal"]
              + codes + bus("dec", AMPLIFIERS) + ["supply", "vss", "regfile"])
-    logic = ["clk", "rst_n"] + bus("dec", AMPLIFIERS) + ["cal", "cal_done"] + codes + ["supply", "vss", "sa_cal_io"]
+    logic = ["clk", "rst_n" if calibrate else "logic_rst_n"] + bus("dec", AMPLIFIERS) + ["cal", "cal_done"] + codes + ["supply", "vss", "sa_cal_io"]
     lines = ["* ----------------------------------------------------------------------------",
              "* Macro and calibration logic",
              "* ----------------------------------------------------------------------------",
-             wrap(macro, "XRF"), wrap(logic, "XCAL"), "",
+             wrap(macro, "XRF"), wrap(logic, "XCAL"), ""]
+    if not calibrate:
+        lines += ["* the logic is held in reset, so every trim stays at zero", "RLRST logic_rst_n 0 200", ""]
+    lines += [
              "* outputs loaded by 20 fF of wire and a core gate, on the core's own supply",
              "VDDCORE vdd_core 0 {vdd}"]
     for name in bus("dout", BITS) + ["alarm"]:
@@ -142,12 +145,12 @@ def checkerboard_accesses():
     return accesses
 
 
-def read_checks(accesses):
+def read_checks(accesses, calibrate=True):
     """(cycle, bit, expected) for every bit of every read."""
     checks = []
     for index, (write, _, data) in enumerate(accesses):
         if not write:
-            cycle = first_access() + index
+            cycle = first_access(calibrate) + index
             checks += [(cycle, bit, (data >> bit) & 1) for bit in range(BITS)]
     return checks
 
@@ -175,11 +178,12 @@ def control_start(saved):
             "let high = 0.8 * vdd_level", "let low = 0.2 * vdd_level"]
 
 
-def read_back(accesses, release):
+def read_back(accesses, release, calibrate=True):
     """Control lines that measure calibration and count the reads at their expected level."""
-    checks = read_checks(accesses)
+    checks = read_checks(accesses, calibrate)
     cards, sums = read_measures(checks)
-    lines = ["", "* calibration"] + calibration_measures(release) + ["", "* reads"] + cards + ["let confirmed = 0"] + sums
+    lines = ["", "* calibration"] + calibration_measures(release) if calibrate else []
+    lines += ["", "* reads"] + cards + ["let confirmed = 0"] + sums
     lines += [f"let errors = {len(checks)} - confirmed", f"echo planned_reads = {len(checks)}", "echo errors = $&errors"]
     return lines
 
@@ -220,13 +224,14 @@ def access_accesses():
 
 def access():
     accesses = access_accesses()
-    stim, stop, release = stimulus(accesses)
+    stim, stop, release = stimulus(accesses, calibrate=False)
     lines = ["Register-file macro: read access from the clock pin"]
     lines += header("access.sp", "Read access, every bit rising and falling")
-    lines += stim + [""] + instances() + ["", f".tran {STEP:g}n {stop:.4g}n", ""]
-    lines += control_start(["clk", "supply", "cal_done"] + bus("dout", BITS)) + read_back(accesses, release)
+    lines += ["* Trims stay at zero: the split at sense enable is far above any offset."]
+    lines += stim + [""] + instances(calibrate=False) + ["", f".tran {STEP:g}n {stop:.4g}n", ""]
+    lines += control_start(["clk", "supply"] + bus("dout", BITS)) + read_back(accesses, release, calibrate=False)
     # The first read only sets dout; the three after it toggle every bit.
-    first_toggle = first_access() + 3
+    first_toggle = first_access(calibrate=False) + 3
     names = []
     lines += ["", "* clock edge to dout crossing half the supply"]
     for bit in range(BITS):
@@ -252,12 +257,14 @@ def power_accesses():
 
 def power():
     accesses = power_accesses()
-    stim, stop, release = stimulus(accesses)
-    start, end = edge(first_access()), edge(first_access() + len(accesses))
+    stim, stop, release = stimulus(accesses, calibrate=False)
+    start, end = edge(first_access(calibrate=False)), edge(first_access(calibrate=False) + len(accesses))
     lines = ["Register-file macro: supply current, alternating reads and writes"]
-    lines += header("power.sp", "Supply current at 100 MHz after calibration")
-    lines += stim + [""] + instances() + ["", f".tran {STEP:g}n {stop:.4g}n", ""]
-    lines += control_start(["clk", "supply", "cal_done", "i(VDD)"] + bus("dout", BITS)) + read_back(accesses, release)
+    lines += header("power.sp", "Supply current at 100 MHz, trims at zero")
+    lines += ["* The logic is held in reset, so its outputs are static as after calibration.",
+              "* Its output buffers are on the macro's supply; its own gates are not simulated."]
+    lines += stim + [""] + instances(calibrate=False) + ["", f".tran {STEP:g}n {stop:.4g}n", ""]
+    lines += control_start(["clk", "supply", "i(VDD)"] + bus("dout", BITS)) + read_back(accesses, release, calibrate=False)
     lines += ["", "* mean supply current over whole cycles", f"meas tran idd avg i(VDD) from={start:.4g}n to={end:.4g}n",
               "let idd_ma = -idd * 1e3", "echo idd_ma = $&idd_ma", "rusage", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -7,8 +7,8 @@
 
 The slice is bit 0 of the macro: the control block, the row decoder, one
 column of 16 cells, the precharge, both write drivers, the holding block
-and one sense pair with its C-element. Every struck write is one clock
-cycle, and the data alternates, so 0-to-1 and 1-to-0 writes take turns.
+and one sense pair with its C-element. Every struck write takes one clock
+cycle and the data alternates, so 0-to-1 and 1-to-0 writes take turns.
 """
 
 import argparse
@@ -27,10 +27,11 @@ STRUCK_WORD = 3
 OTHER_WORD = 12
 WORDS = 16
 
-# onsets from the rising edge at the clk pin, covering the word-line pulse
-# and the alarm window at the slow corner and 0.3 ns past them
-ONSET_FIRST = 0.40      # ns
-ONSET_LAST = 3.60       # ns
+# Onsets are counted from the rising edge at the clk pin. The word line
+# rises 0.55 ns after it at fast, and the alarm window closes 3.5 ns after
+# it at slow, so the range covers both ends with 0.3 ns to spare.
+ONSET_FIRST = 0.50      # ns
+ONSET_LAST = 3.80       # ns
 ONSET_STEP = 0.05       # ns
 
 PEAK = 100e-6           # A
@@ -38,12 +39,21 @@ WIDTH = 200e-12         # s, charge over peak
 RISE = 20e-12           # s, rise time constant
 HELD_CURRENT = 1e-3     # A, one copy held wrong for a cycle
 
+# The copy nodes resist 100 uA, so the alarm path is also exercised by
+# strikes of four times the charge on them, at every second onset.
+STRONG = 4
+STRONG_EVERY = 2
+
 TARGETS = [
-    # name, node, level of the node in a write of 1
-    ("q1", "d10", 1),
-    ("q2", "d20", 1),
-    ("latch1", "xctl.xc1_0.x2", 0),
-    ("latch2", "xctl.xc2_0.x2", 0),
+    # name, node, level of the node in a write of 1, strength
+    ("q1", "d10", 1, 1),
+    ("q2", "d20", 1, 1),
+    ("latch1", "xctl.xc1_0.x2", 0, 1),
+    ("latch2", "xctl.xc2_0.x2", 0, 1),
+]
+STRONG_TARGETS = [
+    ("q1_strong", "d10", 1, STRONG),
+    ("q2_strong", "d20", 1, STRONG),
 ]
 
 BANNER = """* ============================================================================
@@ -55,36 +65,36 @@ BANNER = """* ==================================================================
 
 
 def double_exponential(peak, width, rise):
-    """Fall time constant and amplitude of i(t) = a (exp(-t/fall) - exp(-t/rise)).
+    """Fall time constant and amplitude a of i(t) = a (exp(-t/fall) - exp(-t/rise)).
 
-    The fall constant is chosen so that the charge a (fall - rise) equals
-    peak * width, that is the pulse is `width` wide as a rectangle of equal
-    charge and height.
+    The fall constant makes the charge a (fall - rise) equal to peak * width,
+    so the pulse is `width` wide as a rectangle of equal charge and height.
     """
-    if not (peak > 0 and width > 0 and 0 < rise < width):
-        raise ValueError("peak, width and rise must be positive, rise < width")
+    if not (peak > 0 and width > 0 and 0 < rise < width / 2):
+        raise ValueError("peak and width must be positive and rise under width / 2")
 
-    def shape(fall):
+    def rectangle(fall):
         t_peak = rise * fall / (fall - rise) * math.log(fall / rise)
         height = math.exp(-t_peak / fall) - math.exp(-t_peak / rise)
         return (fall - rise) / height
 
-    low, high = rise * 1.0001, width * 10
+    low, high = rise * 1.000001, width * 10
     for _ in range(200):
         middle = 0.5 * (low + high)
-        if shape(middle) < width:
+        if rectangle(middle) < width:
             low = middle
         else:
             high = middle
     fall = 0.5 * (low + high)
-    amplitude = peak * width / (fall - rise)
-    return fall, amplitude
+    return fall, peak * width / (fall - rise)
 
 
 def onsets(first, last, step):
-    count = int(round((last - first) / step))
+    if step <= 0:
+        raise ValueError("the onset step must be positive")
+    count = round((last - first) / step)
     if count < 0 or abs(first + count * step - last) > 1e-9:
-        raise ValueError("the onset range must be a whole number of steps")
+        raise ValueError("the onset range must be a whole number of positive steps")
     return [round(first + index * step, 4) for index in range(count + 1)]
 
 
@@ -92,20 +102,19 @@ def edge(cycle):
     return FIRST_EDGE + cycle * PERIOD
 
 
-def wrap(words, first, indent="+ ", width=76):
+def wrap(words, first, indent="+", width=78):
     lines, line = [], first
     for word in words:
-        if len(line) + len(word) + 1 > width:
+        if len(line) + len(word) + 1 > width and line != first:
             lines.append(line)
-            line = indent + word
-        else:
-            line += " " + word
+            line = indent
+        line += " " + word
     lines.append(line)
     return "\n".join(lines)
 
 
-def pwl(name, node, levels):
-    """A source stepping to levels[k] at the input time of cycle k."""
+def pwl(node, levels):
+    """A source through the pad resistance stepping to levels[k] before cycle k."""
     points = ["0", "{vdd}" if levels[0] else "0"]
     for cycle in range(1, len(levels)):
         if levels[cycle] == levels[cycle - 1]:
@@ -114,106 +123,71 @@ def pwl(name, node, levels):
         old = "{vdd}" if levels[cycle - 1] else "0"
         new = "{vdd}" if levels[cycle] else "0"
         points += [f"{start:.3f}n", old, f"{start + EDGE:.3f}n", new]
-    source = wrap(points, f"V{name.upper()} {node}_src 0 pwl(")
-    return f"{source})\nR{name.upper()} {node}_src {node} {SOURCE_OHMS}"
+    source = wrap(points, f"V{node.upper()} {node}_src 0 pwl(")
+    return f"{source})\nR{node.upper()} {node}_src {node} {SOURCE_OHMS}"
 
 
-def plan(onset_list):
-    """The cycles in order: each a dict of we, addr, din and what it checks."""
-    cycles = [
-        dict(we=0, addr=0, din=0, kind="reset"),
-        dict(we=0, addr=0, din=0, kind="reset"),
-        dict(we=1, addr=OTHER_WORD, din=1, kind="quiet"),
-        dict(we=1, addr=STRUCK_WORD, din=0, kind="quiet"),
-    ]
-    for din in (1, 0, 1, 0):
+def plan(onset_list, strong_every=STRONG_EVERY):
+    """The cycles in order, each a dict of we, addr, din and its kind."""
+    cycles = [dict(we=0, addr=0, din=0, kind="reset") for _ in range(2)]
+    cycles.append(dict(we=1, addr=OTHER_WORD, din=1, kind="quiet"))
+    for din in (0, 1, 0, 1, 0):
         cycles.append(dict(we=1, addr=STRUCK_WORD, din=din, kind="quiet"))
 
-    for onset in onset_list:
-        for target in TARGETS:
+    for number, onset in enumerate(onset_list):
+        targets = TARGETS + (STRONG_TARGETS if number % strong_every == 0 else [])
+        for target in targets:
             for din in (1, 0):
-                cycles.append(dict(we=1, addr=STRUCK_WORD, din=din,
-                                   kind="struck", target=target, onset=onset))
+                cycles.append(dict(we=1, addr=STRUCK_WORD, din=din, kind="struck",
+                                   target=target, onset=onset))
 
-    # S holds 0 here; a read gives dout a known level before the held case
-    cycles.append(dict(we=0, addr=STRUCK_WORD, din=0, kind="idle"))
+    # the struck word holds 0 here, and this read sets dout low
+    cycles.append(dict(we=0, addr=STRUCK_WORD, din=0, kind="read"))
     cycles.append(dict(we=1, addr=STRUCK_WORD, din=1, kind="held"))
-    cycles.append(dict(we=0, addr=OTHER_WORD, din=0, kind="read_other"))
-    cycles.append(dict(we=0, addr=STRUCK_WORD, din=0, kind="read_struck"))
+    cycles.append(dict(we=0, addr=OTHER_WORD, din=0, kind="read"))
+    cycles.append(dict(we=0, addr=STRUCK_WORD, din=0, kind="read"))
     return cycles
 
 
-def level_check(cell, value, at):
+def cell_probe(cell, value):
+    """A behavioural probe that is 1 while the cell holds value and 0 otherwise."""
     ones = ("x1", "x3") if value else ("x2", "x4")
     terms = []
     for node in ("x1", "x2", "x3", "x4"):
         voltage = f"v(xc{cell}.{node})"
         terms.append(f"({voltage}>0.9*vdd)" if node in ones else f"({voltage}<0.1*vdd)")
-    return f"FIND par('{'*'.join(terms)}') AT={at:.3f}n"
+    return f"BHOLDS{value}_{cell} holds{value}_{cell} 0 v={'*'.join(terms)}"
 
 
-def deck(onset_list, step):
-    fall, amplitude = double_exponential(PEAK, WIDTH, RISE)
-    cycles = plan(onset_list)
-    stop = edge(len(cycles)) + 0.5
-    out = ["write_strike: strikes on the two data copies of a one-bit slice", BANNER]
+def cell_check(cell, value, at):
+    return f"FIND v(holds{value}_{cell}) AT={at:.3f}n"
 
-    out.append(f"""* Each strike is i(t) = a (exp(-t/{fall * 1e12:.1f}p) - exp(-t/{RISE * 1e12:.0f}p)) with
-* a = {amplitude * 1e6:.1f} uA. The fall constant makes the charge {PEAK * WIDTH * 1e15:.0f} fC, that is
-* {PEAK * 1e6:.0f} uA times {WIDTH * 1e12:.0f} ps, and the peak {PEAK * 1e6:.0f} uA. A node at 1 is pulled
-* down and a node at 0 up. Onsets run from {onset_list[0]:.2f} ns to {onset_list[-1]:.2f} ns after the
-* rising edge at the clk pin in {step * 1e3:.0f} ps steps.
 
-.include ../cells/control.spice
-.include ../cells/row_decoder.spice
-.include ../cells/dice_cell.spice
-.include ../cells/precharge.spice
-.include ../cells/write_driver.spice
-.include ../cells/holding_block.spice
-.include ../cells/sense_pair.spice
-.include ../cells/c_element.spice
+def sum_figure(name, total, terms, sign):
+    return wrap([sign + term for term in terms], f".meas tran {name} param='{total}") + "'"
 
-.option klu
 
-* ----------------------------------------------------------------------------
-* Supply, clock and inputs
-* ----------------------------------------------------------------------------
-VDD vdd 0 {{vdd}}
-VSS vss 0 0
-VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.3f}n {EDGE}n {EDGE}n {HIGH - EDGE:.3f}n {PERIOD}n)
-RCLK clk_src clk {SOURCE_OHMS}
-VRST rst_src 0 pwl(0 0 {edge(1) + HIGH + INPUT_DELAY:.3f}n 0 {edge(1) + HIGH + INPUT_DELAY + EDGE:.3f}n {{vdd}})
-RRST rst_src rst_n {SOURCE_OHMS}
-VCAL cal_src 0 0
-RCAL cal_src cal {SOURCE_OHMS}""")
-    out.append(pwl("we", "we", [c["we"] for c in cycles]))
-    for bit in range(4):
-        out.append(pwl(f"addr{bit}", f"addr{bit}", [(c["addr"] >> bit) & 1 for c in cycles]))
-    out.append(pwl("din0", "din0", [c["din"] for c in cycles]))
-
-    d1 = " ".join(["d10"] + [f"d1{bit}_open" for bit in range(1, 8)])
-    d2 = " ".join(["d20"] + [f"d2{bit}_open" for bit in range(1, 8)])
+def slice_netlist():
+    copy1 = " ".join(["d10"] + [f"d1{bit}_open" for bit in range(1, 8)])
+    copy2 = " ".join(["d20"] + [f"d2{bit}_open" for bit in range(1, 8)])
     tied = " ".join(["vdd"] * 7)
-    zeros = " ".join(["vss"] * 10)
-    out.append(f"""
+    codes = " ".join(["vss"] * 10)
+    lines = [f"""
 * ----------------------------------------------------------------------------
 * Slice of bit 0
 * ----------------------------------------------------------------------------
 * The other bits' data inputs are low and their copies are left open.
 XCTL clk rst_n we addr0 addr1 addr2 addr3 din0 vss vss vss vss vss vss vss
-+ cal hold aq0 aq1 aq2 aq3 {d1}
-+ {d2}
++ cal hold aq0 aq1 aq2 aq3 {copy1}
++ {copy2}
 + wl_en pre_n eq_n wen awin sae vdd vss control
-
-XDEC aq0 aq1 aq2 aq3 wl_en""" + "".join(f" wl{w}" for w in range(WORDS)) + " vdd vss row_decoder")
-
-    out.append("\n* one column, the other seven cells of each word as 11 fF of gate load")
-    for word in range(WORDS):
-        out.append(f"XC{word} wl{word} bl10 blb10 bl20 blb20 vdd vss dice_cell")
-    for word in range(WORDS):
-        out.append(f"XCWL{word} wl{word} vss cparasitic c=19f")
-
-    out.append(f"""
+"""]
+    lines.append(wrap([f"wl{word}" for word in range(WORDS)] + ["vdd vss row_decoder"],
+                      "XDEC aq0 aq1 aq2 aq3 wl_en"))
+    lines.append("\n* one column, the other seven cells of each word as gate load")
+    lines += [f"XC{word} wl{word} bl10 blb10 bl20 blb20 vdd vss dice_cell" for word in range(WORDS)]
+    lines += [f"XCWL{word} wl{word} vss cparasitic c=19f" for word in range(WORDS)]
+    lines.append(f"""
 * bit-line wire as in the array
 XCB1 bl10  vss cparasitic c=12f
 XCB2 blb10 vss cparasitic c=12f
@@ -233,7 +207,7 @@ XHB bl10 {tied}
 + awin clk rst_n alarm hold vdd vss holding_block
 
 * untrimmed amplifiers
-XSP sae bl10 blb10 bl20 blb20 {zeros} {zeros} dec1 dec2 vdd vss sense_pair
+XSP sae bl10 blb10 bl20 blb20 {codes} {codes} dec1 dec2 vdd vss sense_pair
 XCE dec1 dec2 dout vdd vss c_element
 
 * ----------------------------------------------------------------------------
@@ -247,8 +221,53 @@ XCLSAE sae   vss cparasitic c=40f
 
 * core inputs
 XCLALM alarm vss cparasitic c=10f
-XCLOUT dout  vss cparasitic c=20f
+XCLOUT dout  vss cparasitic c=20f""")
+    return "\n".join(lines)
 
+
+def deck(onset_list, step, strong_every=STRONG_EVERY):
+    fall, amplitude = double_exponential(PEAK, WIDTH, RISE)
+    cycles = plan(onset_list, strong_every)
+    stop = edge(len(cycles)) + 0.5
+    out = ["write_strike: strikes on the two data copies of a one-bit slice", BANNER]
+
+    out.append(f"""* Each strike is i(t) = a (exp(-t/{fall * 1e12:.1f}p) - exp(-t/{RISE * 1e12:.0f}p)), a = {amplitude * 1e6:.1f} uA. The
+* fall constant is chosen so that the charge, {PEAK * WIDTH * 1e15:.0f} fC, equals the {PEAK * 1e6:.0f} uA peak
+* times {WIDTH * 1e12:.0f} ps. The copy node holds against such a strike, so strikes of
+* {STRONG} times the amplitude on it make the copies disagree and test the
+* alarm. A node at 1 is pulled down and a node at 0 up. Onsets run from
+* {onset_list[0]:.2f} ns to {onset_list[-1]:.2f} ns after the rising edge at the clk pin in {step * 1e3:.0f} ps
+* steps, strong ones in {step * strong_every * 1e3:.0f} ps steps.
+
+.include ../cells/control.spice
+.include ../cells/row_decoder.spice
+.include ../cells/dice_cell.spice
+.include ../cells/precharge.spice
+.include ../cells/write_driver.spice
+.include ../cells/holding_block.spice
+.include ../cells/sense_pair.spice
+.include ../cells/c_element.spice
+
+.option klu
+
+* ----------------------------------------------------------------------------
+* Supply, clock and inputs
+* ----------------------------------------------------------------------------
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.3f}n {EDGE}n {EDGE}n {HIGH - EDGE:.3f}n {PERIOD}n)
+RCLK clk_src clk {SOURCE_OHMS}
+VRST_N rst_n_src 0 pwl(0 0 {edge(1) + HIGH + INPUT_DELAY:.3f}n 0 {edge(1) + HIGH + INPUT_DELAY + EDGE:.3f}n {{vdd}})
+RRST_N rst_n_src rst_n {SOURCE_OHMS}
+VCAL cal_src 0 0
+RCAL cal_src cal {SOURCE_OHMS}""")
+    out.append(pwl("we", [c["we"] for c in cycles]))
+    for bit in range(4):
+        out.append(pwl(f"addr{bit}", [(c["addr"] >> bit) & 1 for c in cycles]))
+    out.append(pwl("din0", [c["din"] for c in cycles]))
+    out.append(slice_netlist())
+
+    out.append("""
 * ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
@@ -265,14 +284,14 @@ XCLOUT dout  vss cparasitic c=20f
     for index, cycle in enumerate(cycles):
         if cycle["kind"] != "struck":
             continue
-        name, node, level_of_one = cycle["target"]
+        name, node, level_of_one, strength = cycle["target"]
         level = level_of_one if cycle["din"] else 1 - level_of_one
         start = edge(index) + cycle["onset"]
         direction = "0-to-1" if cycle["din"] else "1-to-0"
         terminals = f"{node} vss" if level else f"vdd {node}"
         out.append(f"* cycle {index}, {name}, {direction}, onset {cycle['onset']:.2f} ns")
-        out.append(f"IS{index} {terminals} exp(0 {amplitude:.4e} {start:.3f}n {RISE * 1e12:.1f}p "
-                   f"{start:.3f}n {fall * 1e12:.2f}p)")
+        out.append(f"IS{index} {terminals} exp(0 {amplitude * strength:.4e} {start:.3f}n "
+                   f"{RISE * 1e12:.1f}p {start:.3f}n {fall * 1e12:.2f}p)")
 
     held = next(index for index, cycle in enumerate(cycles) if cycle["kind"] == "held")
     begin, end = edge(held) - 0.5, edge(held + 1) - 0.5
@@ -280,68 +299,94 @@ XCLOUT dout  vss cparasitic c=20f
 * copy 1 held at 0 through the whole write of 1 in cycle {held}
 IHELD d10 vss pwl(0 0 {begin:.3f}n 0 {begin + 0.05:.3f}n {HELD_CURRENT} {end:.3f}n {HELD_CURRENT} {end + 0.05:.3f}n 0)
 
-.tran 10p {stop:.3f}n
-.save v(bl10) v(blb10) v(bl20) v(blb20) v(hold) v(alarm) v(dout) v(dec1) v(dec2)
-+ v(xc{STRUCK_WORD}.x1) v(xc{STRUCK_WORD}.x2) v(xc{STRUCK_WORD}.x3) v(xc{STRUCK_WORD}.x4)
-+ v(xc{OTHER_WORD}.x1) v(xc{OTHER_WORD}.x2) v(xc{OTHER_WORD}.x3) v(xc{OTHER_WORD}.x4)""")
+* ----------------------------------------------------------------------------
+* Probes
+* ----------------------------------------------------------------------------
+* Behavioural sources for the measures below. They drive only their own
+* nodes and load nothing.
+{cell_probe(STRUCK_WORD, 1)}
+{cell_probe(STRUCK_WORD, 0)}
+{cell_probe(OTHER_WORD, 1)}
+BAPART apart 0 v=max(abs(v(bl10)-v(bl20)),abs(v(blb10)-v(blb20)))*(v(wen)>0.5*vdd)
 
-    # -------------------------------------------------------------------------
-    out.append("""
+.tran 50p {stop:.3f}n 0 0.5n
+.save v(apart) v(holds1_{STRUCK_WORD}) v(holds0_{STRUCK_WORD}) v(holds1_{OTHER_WORD}) v(hold) v(alarm) v(dout) v(dec1) v(dec2) v(wl{STRUCK_WORD})
++ v(xc{STRUCK_WORD}.x1) v(xc{STRUCK_WORD}.x2)""")
+
+    quiet = [index for index, cycle in enumerate(cycles) if cycle["kind"] == "quiet"]
+    first, second = quiet[-2], quiet[-1]
+    out.append(f"""
 * ----------------------------------------------------------------------------
 * Unstruck writes
 * ----------------------------------------------------------------------------
-* Quiet means hold stays low in the write and the alarm pin stays low
-* through the next cycle, when it would carry this write's alarm.""")
-    quiet = []
-    for index, cycle in enumerate(cycles):
-        if cycle["kind"] != "quiet":
-            continue
+* Word-line pulse and write time of the last 0-to-1 and 1-to-0 writes, from
+* the word line at 50% to the last cell node past 90% of its swing.""")
+    for index in (first, second):
+        value = cycles[index]["din"]
+        rising, falling = ("x1", "x2") if value else ("x2", "x1")
+        window = f"from={edge(index):.3f}n to={edge(index) + HIGH:.3f}n"
+        out.append(f".meas tran wl_up{index} WHEN v(wl{STRUCK_WORD})='0.5*vdd' RISE=1 {window}")
+        out.append(f".meas tran wl_down{index} WHEN v(wl{STRUCK_WORD})='0.5*vdd' FALL=1 {window}")
+        out.append(f".meas tran node_up{index} WHEN v(xc{STRUCK_WORD}.{rising})='0.9*vdd' RISE=1 {window}")
+        out.append(f".meas tran node_down{index} WHEN v(xc{STRUCK_WORD}.{falling})='0.1*vdd' FALL=1 {window}")
+    out.append(f".meas tran twl_ns param='1e9*max(wl_down{first}-wl_up{first},wl_down{second}-wl_up{second})'")
+    out.append(f".meas tran write_ns param='1e9*max(max(node_up{first},node_down{first})-wl_up{first},"
+               f"max(node_up{second},node_down{second})-wl_up{second})'")
+
+    out.append("""
+* A write is quiet when hold stays low in it and the alarm pin stays low
+* through the next cycle, which would carry this write's alarm.""")
+    names = []
+    for index in quiet:
         start = edge(index)
         out.append(f".meas tran hold{index} MAX v(hold) from={start:.3f}n to={start + HIGH:.3f}n")
         out.append(f".meas tran pin{index} MAX v(alarm) from={start + PERIOD + 0.1:.3f}n "
                    f"to={start + 2 * PERIOD - 0.1:.3f}n")
         out.append(f".meas tran quiet{index} param='(hold{index}<0.5*vdd)*(pin{index}<0.5*vdd)'")
-        quiet.append(f"quiet{index}")
-    out.append(f".meas tran false_alarms param='{len(quiet)}-" + "-".join(quiet) + "'")
+        names.append(f"quiet{index}")
+    out.append(sum_figure("false_alarms", len(names), names, "-"))
 
     out.append("""
 * ----------------------------------------------------------------------------
 * Struck writes
 * ----------------------------------------------------------------------------
 * A write is right when the cell's four nodes hold the data at the end of
-* the high phase. The copies disagree when a line of pair 1 and the same
-* line of pair 2 are more than vdd/2 apart. The alarm pin is read just
-* before the second rising edge after the write, as the core samples it.""")
-    right, disagree, missed = [], [], []
+* the high phase. The copies disagree when, with the drivers enabled, a
+* line of pair 1 and the same line of pair 2 are more than vdd/2 apart. A
+* line left part-way when wen falls is no longer driven by its copy and
+* does not count. The alarm pin is read just before the second rising edge
+* after the write, as the core samples it.""")
+    right, strong_right, apart, missed = [], [], [], []
     for index, cycle in enumerate(cycles):
         if cycle["kind"] != "struck":
             continue
         start = edge(index)
-        out.append(f".meas tran right{index} {level_check(STRUCK_WORD, cycle['din'], start + SAMPLE)}")
-        out.append(f".meas tran apart{index} MAX par('max(abs(v(bl10)-v(bl20)),abs(v(blb10)-v(blb20)))') "
+        out.append(f".meas tran right{index} {cell_check(STRUCK_WORD, cycle['din'], start + SAMPLE)}")
+        out.append(f".meas tran apart{index} MAX v(apart) "
                    f"from={start:.3f}n to={start + HIGH:.3f}n")
         out.append(f".meas tran pin{index} FIND v(alarm) AT={start + 2 * PERIOD - 0.2:.3f}n")
         out.append(f".meas tran missed{index} param='(apart{index}>0.5*vdd)*(pin{index}<0.5*vdd)'")
-        right.append(f"right{index}")
-        disagree.append(f"(apart{index}>0.5*vdd)")
+        (strong_right if cycle["target"][3] > 1 else right).append(f"right{index}")
+        apart.append(f"(apart{index}>0.5*vdd)")
         missed.append(f"missed{index}")
-    out.append(wrap(["-" + r for r in right], f".meas tran write_errors param='{len(right)}", "+ ") + "'")
-    out.append(wrap(["+" + d for d in disagree], ".meas tran disagreements param='0", "+ ") + "'")
-    out.append(wrap(["+" + m for m in missed], ".meas tran missed_alarms param='0", "+ ") + "'")
+    out.append(sum_figure("write_errors", len(right), right, "-"))
+    out.append(sum_figure("strong_write_errors", len(strong_right), strong_right, "-"))
+    out.append(sum_figure("disagreements", 0, apart, "+"))
+    out.append(sum_figure("missed_alarms", 0, missed, "+"))
 
     read_other, read_struck = held + 1, held + 2
     out.append(f"""
 * ----------------------------------------------------------------------------
 * One copy held wrong for a cycle
 * ----------------------------------------------------------------------------
-* The struck write must raise the alarm and release the array by the next
+* The held write must raise the alarm and release the array by the next
 * edge. The next read returns the other word intact, and the struck word
-* reads back with both amplifiers agreeing, whatever value it was left at.
+* then reads with both amplifiers agreeing, whatever value it was left at.
 .meas tran held_pin FIND v(alarm) AT={edge(held + 2) - 0.2:.3f}n
 .meas tran held_hold FIND v(hold) AT={edge(held + 1):.3f}n
 .meas tran held_before FIND v(dout) AT={edge(held) - 0.2:.3f}n
 .meas tran held_other_dout FIND v(dout) AT={edge(read_other) + SAMPLE:.3f}n
-.meas tran held_other_cell {level_check(OTHER_WORD, 1, edge(read_other) + SAMPLE)}
+.meas tran held_other_cell {cell_check(OTHER_WORD, 1, edge(read_other) + SAMPLE)}
 .meas tran held_dec1 FIND v(dec1) AT={edge(read_struck) + SAMPLE:.3f}n
 .meas tran held_dec2 FIND v(dec2) AT={edge(read_struck) + SAMPLE:.3f}n
 .meas tran held_read FIND v(dout) AT={edge(read_struck) + SAMPLE:.3f}n

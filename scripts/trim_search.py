@@ -3,9 +3,6 @@
 # trim_search.py
 # Offset trim search and offset measurement of a sense pair
 # ============================================================================
-"""Runs the calibration search on both amplifiers of a sense pair in ngspice,
-then measures their offsets, and prints the figures of the worse amplifier."""
-
 import os
 import re
 import subprocess
@@ -13,9 +10,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# Read common mode below vdd at sense enable. An estimate, to be replaced by
-# the split measured at the slowest word.
-READ_CM_DROP = 0.06
+# Common modes below vdd. A calibration read keeps the word line closed, so
+# the search runs at the precharge level. A read senses with one line near
+# vdd and the other discharged by the cell, so its common mode is lower; the
+# value is an estimate until the macro bench prints it.
+CALIBRATION_CM_DROP = 0.0
+READ_CM_DROP = 0.3
 
 LANES = 2
 BITS = 4
@@ -44,9 +44,9 @@ MAX_STEP = "250p"
 # The first pass spans the whole trim range at both ends, and each later pass
 # divides the bracket that the one before found.
 SPAN = 0.15
-FIRST_POINTS = 16
-LATER_POINTS = 15
-PASSES = 3
+FIRST_POINTS = 7
+LATER_POINTS = 5
+PASSES = 4
 
 # segments of a measurement run, in run order
 SEGMENTS = ("zero", "final", "full_p", "full_n")
@@ -144,12 +144,12 @@ def inner_points(low, high):
     return [low + step * (index + 1) for index in range(LATER_POINTS)]
 
 
-def flip_points(measure, runs):
-    """Input difference (bl - blb) at the flip of every run, by passes.
+def flip_points(measure, count):
+    """Input difference (bl - blb) at the flip of each of count runs.
 
-    runs is a list of (lane, code). measure(plan) takes one ascending list of
-    input differences for each run and returns their decisions."""
-    plan = [first_points() for _ in runs]
+    measure(plan) takes one ascending list of input differences for each run
+    and returns their decisions."""
+    plan = [first_points() for _ in range(count)]
     found = [bracket(points, decisions) for points, decisions in zip(plan, measure(plan))]
     for _ in range(PASSES - 1):
         plan = [inner_points(*edges) for edges in found]
@@ -207,6 +207,16 @@ def parse_log(text, names):
     return values
 
 
+def read_log(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"no log {path}: {error.strerror}") from None
+    if not text.strip():
+        raise BenchError(f"log {path} is empty")
+    return text
+
+
 def level(value, split, supply):
     """A sampled dec as 0 or 1. It fails on a level away from both rails, on
     latch nodes (oa - ob) less than half the supply apart, and where the two
@@ -254,18 +264,18 @@ def logic_level(value):
     return "{vdd}" if value else "0"
 
 
-def deck(slots, header, netlist, element, title):
+def deck(slots, header, netlist, element, title, drop=READ_CM_DROP):
     lines = [
         f"* trim search, {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{element}"',
-        ".option reltol=1e-4",
+        ".option reltol=2e-4",
         "",
         "* supplies and read common mode",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vcm cm 0 {{vdd-{READ_CM_DROP}}}",
+        f"vcm cm 0 {{vdd-{drop}}}",
         "",
         "* sense enable through an inverter of the kit's inv_2 size",
         f"vclk clk 0 pulse({{vdd}} 0 {START - EDGE / 2:.4g} {EDGE:.4g} {EDGE:.4g} {SAE_HIGH - EDGE:.4g} {PERIOD:.4g})",
@@ -362,33 +372,35 @@ class Bench:
         self.folder, self.header, self.netlist, self.element = folder, header, netlist, element
         self.runs = 0
 
-    def simulate(self, slots, title):
+    def simulate(self, slots, title, drop=READ_CM_DROP):
         self.runs += 1
         stem = self.folder / f"trim_{self.runs:02d}"
-        stem.with_suffix(".sp").write_text(deck(slots, self.header, self.netlist, self.element, title))
+        stem.with_suffix(".sp").write_text(deck(slots, self.header, self.netlist, self.element, title, drop))
         with open(stem.with_suffix(".log"), "w") as log:
             done = subprocess.run(["ngspice", "-b", stem.with_suffix(".sp").name],
                                   cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        text = stem.with_suffix(".log").read_text(errors="replace")
+        text = read_log(stem.with_suffix(".log"))
         if done.returncode != 0:
-            raise BenchError(f"ngspice failed on {stem.name}.sp (exit {done.returncode})")
+            reason = next((line.strip() for line in text.splitlines() if "rror" in line or "too small" in line), "")
+            raise BenchError(f"ngspice failed on {stem.name}.sp (exit {done.returncode}) {reason}")
         return slot_decisions(text, slots)
 
     def decide(self, codes):
         """One search step: the new code, one decision to settle, VOTES counted."""
         slots = [Slot(list(codes), [0.0] * LANES, counted=False)]
         slots += [Slot(list(codes), [0.0] * LANES) for _ in range(VOTES)]
-        return self.simulate(slots, "search step " + " ".join(code.label() for code in codes))
+        return self.simulate(slots, "search step " + " ".join(code.label() for code in codes), CALIBRATION_CM_DROP)
 
     def measure(self, codes, plan):
         """Decisions at planned input differences. Both lanes run their own
-        list of segments side by side, each segment led by a settling slot."""
+        segments side by side, and the first decision after the operating
+        point is discarded."""
         slots = []
         for segment in range(len(codes[0])):
-            count = len(plan[0][segment])
             here = [codes[lane][segment] for lane in range(LANES)]
-            slots.append(Slot(here, [plan[lane][segment][0] for lane in range(LANES)], counted=False))
-            slots += [Slot(here, [plan[lane][segment][index] for lane in range(LANES)]) for index in range(count)]
+            for index in range(len(plan[0][segment])):
+                slots.append(Slot(here, [plan[lane][segment][index] for lane in range(LANES)]))
+        slots.insert(0, Slot(slots[0].codes, slots[0].differences, counted=False))
         decisions = self.simulate(slots, "offset")
         result, position = [[] for _ in range(LANES)], 0
         for segment in range(len(codes[0])):
@@ -400,19 +412,16 @@ class Bench:
 
 
 def measured_flips(bench, finals):
-    """Flip points of every lane at its segments' codes, halves released."""
-    codes = []
-    for final in finals:
-        codes.append([ZERO, final, Code(1, FULL_SCALE), Code(-1, FULL_SCALE)])
-    runs = [(lane, segment) for lane in range(LANES) for segment in range(len(SEGMENTS))]
+    """Flip points of each lane at the codes of SEGMENTS, halves released."""
+    codes = [[ZERO, final, Code(1, FULL_SCALE), Code(-1, FULL_SCALE)] for final in finals]
+    width = len(SEGMENTS)
 
     def measure(plan):
-        by_lane = [[plan[runs.index((lane, segment))] for segment in range(len(SEGMENTS))] for lane in range(LANES)]
-        decisions = bench.measure(codes, by_lane)
-        return [decisions[lane][segment] for lane, segment in runs]
+        decisions = bench.measure(codes, [plan[lane * width:(lane + 1) * width] for lane in range(LANES)])
+        return [segment for lane in decisions for segment in lane]
 
-    flips = flip_points(measure, runs)
-    return [{name: flips[runs.index((lane, index))] for index, name in enumerate(SEGMENTS)} for lane in range(LANES)]
+    flips = flip_points(measure, LANES * width)
+    return [dict(zip(SEGMENTS, flips[lane * width:(lane + 1) * width])) for lane in range(LANES)]
 
 
 def main():

@@ -86,3 +86,15 @@ def test_calibration_cycles_count_from_first_edge_after_release():
 def test_garbled_access_list_fails():
     with pytest.raises((TypeError, ValueError)):
         benches.read_checks([(False, 3)])
+
+
+def test_false_alarms_count_every_write():
+    accesses = benches.checkerboard_accesses()
+    lines = benches.quiet_writes(accesses)
+    writes = sum(write for write, _, _ in accesses)
+    assert f"let false_alarms = {writes} - quiet" in lines
+    assert sum(line.startswith("let quiet = quiet +") for line in lines) == writes
+    # the hold window of a write is its own high phase
+    first = next(line for line in lines if line.startswith("meas tran hold_"))
+    start, stop = (float(value) for value in re.findall(r"(?:from|to)=([\d.]+)n", first))
+    assert start == benches.edge(benches.first_access()) and stop - start == benches.HIGH

@@ -1,0 +1,95 @@
+# ============================================================================
+# test_make_write_strike.py
+# Tests of the write-strike bench script
+# ============================================================================
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import make_write_strike as strike  # noqa: E402
+
+
+def sampled_pulse(fall, amplitude, rise, step=1e-14, span=3e-9):
+    count = int(span / step)
+    times = [index * step for index in range(count)]
+    current = [amplitude * (math.exp(-t / fall) - math.exp(-t / rise)) for t in times]
+    return max(current), sum(current) * step
+
+
+def test_pulse_peak_and_charge():
+    fall, amplitude = strike.double_exponential(100e-6, 200e-12, 20e-12)
+    peak, charge = sampled_pulse(fall, amplitude, 20e-12)
+    assert peak == pytest.approx(100e-6, rel=1e-3)
+    assert charge == pytest.approx(20e-15, rel=1e-3)
+    assert 140e-12 < fall < 150e-12
+
+
+def test_pulse_follows_width_not_rise():
+    short_fall, _ = strike.double_exponential(100e-6, 100e-12, 20e-12)
+    long_fall, _ = strike.double_exponential(100e-6, 200e-12, 20e-12)
+    assert long_fall > 1.8 * short_fall
+    _, charge = sampled_pulse(*strike.double_exponential(100e-6, 100e-12, 20e-12), 20e-12)
+    assert charge == pytest.approx(10e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("peak, width, rise", [(0, 200e-12, 20e-12), (100e-6, 200e-12, 150e-12),
+                                               (100e-6, -1e-12, 20e-12)])
+def test_pulse_rejects_bad_shape(peak, width, rise):
+    with pytest.raises(ValueError):
+        strike.double_exponential(peak, width, rise)
+
+
+def test_onsets_cover_both_ends():
+    assert strike.onsets(0.5, 0.7, 0.05) == [0.5, 0.55, 0.6, 0.65, 0.7]
+    assert len(strike.onsets(strike.ONSET_FIRST, strike.ONSET_LAST, strike.ONSET_STEP)) == 67
+
+
+@pytest.mark.parametrize("first, last, step", [(0.5, 0.72, 0.05), (0.7, 0.5, 0.05), (0.5, 0.7, 0)])
+def test_onsets_reject_bad_range(first, last, step):
+    with pytest.raises(ValueError):
+        strike.onsets(first, last, step)
+
+
+def test_plan_alternates_data_and_counts_cases():
+    cycles = strike.plan([0.5, 0.55, 0.6])
+    struck = [cycle for cycle in cycles if cycle["kind"] == "struck"]
+    assert len(struck) == 3 * 2 * len(strike.TARGETS) + 2 * 2 * len(strike.STRONG_TARGETS)
+    writes = [cycle["din"] for cycle in cycles if cycle["we"] and cycle["addr"] == strike.STRUCK_WORD
+              and cycle["kind"] in ("quiet", "struck")]
+    assert all(first != second for first, second in zip(writes[1:], writes[2:]))
+    assert writes[-1] == 0 and struck[0]["din"] == 1
+
+
+def test_deck_strike_polarity_and_totals():
+    text = strike.deck([1.0], 0.05)
+    cycles = strike.plan([1.0])
+    for index, cycle in enumerate(cycles):
+        if cycle["kind"] != "struck":
+            continue
+        line = re.search(rf"^IS{index} (\S+) (\S+) exp", text, re.M)
+        name, node, level_of_one, strength = cycle["target"]
+        level = level_of_one if cycle["din"] else 1 - level_of_one
+        assert (line.group(1), line.group(2)) == ((node, "vss") if level else ("vdd", node))
+        start = float(re.search(rf"^IS{index} .*?exp\(0 \S+ ([\d.]+)n", text, re.M).group(1))
+        assert start == pytest.approx(strike.edge(index) + 1.0)
+    spec = len([c for c in cycles if c["kind"] == "struck" and c["target"][3] == 1])
+    assert re.search(rf"^\.meas tran write_errors param='{spec} -right", text, re.M)
+    assert len(re.findall(r"^\.meas tran missed\d+ ", text, re.M)) == len([c for c in cycles if c["kind"] == "struck"])
+
+
+def test_deck_strong_strikes_are_stronger():
+    text = strike.deck([1.0], 0.05)
+    amplitudes = {float(value) for value in re.findall(r"exp\(0 (\S+) ", text)}
+    assert len(amplitudes) == 2
+    assert max(amplitudes) == pytest.approx(strike.STRONG * min(amplitudes), rel=1e-3)
+
+
+def test_committed_deck_is_current():
+    committed = Path(__file__).resolve().parent.parent / "benches" / "write_strike.sp"
+    expected = strike.deck(strike.onsets(strike.ONSET_FIRST, strike.ONSET_LAST, strike.ONSET_STEP),
+                           strike.ONSET_STEP)
+    assert committed.read_text() == expected
