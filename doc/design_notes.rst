@@ -59,3 +59,41 @@ node vdd, node 202 of the macro's instance and node 181 of the logic's, became
 an unconnected node of its own. The start-up bench passed on that dead macro.
 The benches now name the supply node supply, and the logic's own test deck
 fails if its supply node is named vdd.
+
+1.7 Calibration read far from equal inputs
+------------------------------------------
+
+The first calibration read opened word 0 with the equaliser on, as the plan
+has it. The cell's read current of several tens of uA discharged the pair by
+0.6 V to 1.2 V within the 1 ns pulse, while the PMOS equaliser, its gate at
+0 V and its source falling, turned off once the lines dropped. At sense enable
+the two lines of a pair were about 0.4 V apart and near ground (macro bench at
+typical, lines of bit 0 probed), so every amplifier decided the stored bit and
+the search had nothing to trim. Ending the pulse early (at the read's sense
+point) still left 0.4 V between the lines, because the word line lags its
+enable by the decoder delay. The calibration read now keeps the word line
+closed, so both lines stay equal at the precharge level. The trim bench
+searches at that level and measures the residual at an estimated read common
+mode, so the cost of calibrating away from the read's common mode is inside
+the residual figure. The plan's fix of R3 is therefore not built, and R3 stays
+open.
+
+1.8 Whole-macro bench time
+--------------------------
+
+The macro bench at typical took 5,034 s of analysis on one core (run of the
+first calibration scheme), against the plan's 10 to 20 minutes. The netlist
+has about 5,060 MOS devices and 17,500 equations, and each Newton iteration
+costs 27 ms to 40 ms, almost all of it in device evaluation. The access and
+power benches therefore run with the calibration logic held in reset and the
+trims at zero, which removes 27 cycles from each.
+
+1.9 Operating point at sf
+-------------------------
+
+The macro bench at sf stopped before its first time point: the operating
+point failed, and so did ngspice's transient fallback. At typical the same
+deck needed source stepping after gmin stepping failed. The whole-macro
+benches now ramp the supply from 0 V over 5 ns and start the clock at 11 ns,
+so every run starts from the trivial operating point of an unpowered circuit.
+A 30 ns run at sf then started cleanly.

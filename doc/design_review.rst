@@ -45,12 +45,16 @@ is not built yet says so, and its part stands on the pending list.
      - Calibrating with the lines at VDD while a read senses about 50 mV lower
        moves a 30 mV trim by about 3 mV.
      - high
-     - A calibration cycle is a read of word 0 with the equaliser kept on
-       while the word line is open, so both lines fall to the read's common
-       mode before sense enable.
-     - The trim bench searches and measures at the read's common mode. The
-       recorded comparison of VDD against the read's common mode is not run
-       yet (pending).
+     - The planned fix (word 0 read with the equaliser on, so both lines fall
+       to the read's common mode) failed on transistors: the cell discharges
+       the pair by several hundred mV within the pulse and the PMOS
+       equaliser cannot hold the lines together (design notes, section
+       1.7). A calibration read now keeps the word line closed and searches
+       at the precharge level. The finding stays open.
+     - The trim bench searches at the precharge level and measures the
+       residual at an estimated read common mode (0.3 V below VDD), so the
+       error is inside residual_offset. The recorded comparison and a
+       calibration at the read's common mode are pending.
    * - R4
      - A strike that flips a copy register holds the copies apart for the
        rest of the cycle, hold stays high past the next edge, and the next

@@ -15,7 +15,8 @@ from pathlib import Path
 PERIOD = 10.0           # ns, 100 MHz
 HIGH = 5.0              # ns
 EDGE = 0.08             # ns, 10-90 of clock and data
-FIRST_EDGE = 1.0        # ns, first rising clock edge
+RAMP = 5.0              # ns, supply ramp from 0 V at the start of a run
+FIRST_EDGE = 11.0       # ns, first rising clock edge, once the supply is up
 RESET_CYCLES = 2        # reset low through these edges
 CAL_CYCLES = 27         # cycles left for calibration before the first access
 SETTLE = 2.0            # ns after a rising edge when the inputs change
@@ -96,7 +97,8 @@ def stimulus(accesses, source_ohms=200, calibrate=True):
              "* Every input arrives through the source resistance of a driving pad.",
              "* The supply node is not named vdd: ngspice 45 reads a node from the 100th on of an",
              "* instance line as a parameter when a .param has its name, and leaves it unconnected.",
-             "VDD supply 0 {vdd}",
+             "* The supply ramps up from 0 V, so the run starts from a trivial operating point.",
+             f"VDD supply 0 pwl(0 0 {RAMP:g}n {{vdd}})",
              "VSS vss 0 0",
              f"VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 1.6:.4g}n {EDGE / 0.8:.4g}n {EDGE / 0.8:.4g}n {HIGH - EDGE / 0.8:.4g}n {PERIOD:g}n)",
              f"RCLK clk_src clk {source_ohms}",
@@ -174,7 +176,7 @@ def read_measures(checks):
 
 def control_start(saved):
     return [".control", "save " + " ".join(saved), "run",
-            "meas tran vdd_level find v(supply) at=1n", "let half = 0.5 * vdd_level",
+            f"meas tran vdd_level find v(supply) at={FIRST_EDGE - 1:g}n", "let half = 0.5 * vdd_level",
             "let high = 0.8 * vdd_level", "let low = 0.2 * vdd_level"]
 
 
