@@ -41,7 +41,8 @@ generated:
 	python3 scripts/make_array.py --out build/generated
 	python3 scripts/make_macro_benches.py --out build/generated
 	for file in dice_array.spice regfile.spice; do cmp cells/$$file build/generated/$$file; done
-	for file in macro.sp access.sp power.sp startup.sp leakage.sp; do cmp benches/$$file build/generated/$$file; done
+	python3 scripts/make_write_strike.py --out build/generated/write_strike.sp
+	for file in macro.sp access.sp power.sp startup.sp leakage.sp write_strike.sp; do cmp benches/$$file build/generated/$$file; done
 
 # ----------------------------------------------------------------------------
 # Main job and tests
@@ -52,3 +53,13 @@ macro: all
 test: all generated
 	python3 -m pytest -q tests
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Recorded sweeps, too long for CI
+# ----------------------------------------------------------------------------
+# The write strike with onsets in 50 ps steps, at slow and sf.
+.PHONY: write-strike-sweep
+write-strike-sweep: all
+	mkdir -p build
+	python3 scripts/make_write_strike.py --onsets 0.5 3.8 0.05 --out build/write_strike_sweep.sp
+	signoff sim signoff/regfile.toml write_strike --corner slow,sf -D strike_deck=build/write_strike_sweep.sp --out build/sweep

@@ -5,10 +5,13 @@
 # ============================================================================
 """Writes benches/write_strike.sp.
 
-The slice is bit 0 of the macro: the control block, the row decoder, one
-column of 16 cells, the precharge, both write drivers, the holding block
-and one sense pair with its C-element. Every struck write takes one clock
-cycle and the data alternates, so 0-to-1 and 1-to-0 writes take turns.
+The slice is bit 0 of the macro: the control block, the row decoder, the
+two cells that are written and read with lumped loads for the rest of the
+column and row, the precharge, both write drivers and the holding block.
+Every struck write takes one clock cycle and the data alternates, so
+0-to-1 and 1-to-0 writes take turns. Reads are checked on the bit-line
+split, where the sense pair would decide.
+
 """
 
 import argparse
@@ -32,28 +35,31 @@ WORDS = 16
 # it at slow, so the range covers both ends with 0.3 ns to spare.
 ONSET_FIRST = 0.50      # ns
 ONSET_LAST = 3.80       # ns
-ONSET_STEP = 0.05       # ns
+ONSET_STEP = 0.30       # ns, the sign-off bench; about 25 CPU minutes a corner
+SWEEP_STEP = 0.05       # ns, the full sweep, a make target of about 2 CPU hours
 
 PEAK = 100e-6           # A
 WIDTH = 200e-12         # s, charge over peak
 RISE = 20e-12           # s, rise time constant
 HELD_CURRENT = 1e-3     # A, one copy held wrong for a cycle
 
+SPLIT = 0.05            # V, least bit-line split of a read
+
 # The copy nodes resist 100 uA, so the alarm path is also exercised by
-# strikes of four times the charge on them, at every second onset.
+# strikes of four times the charge on them. One run must stay within the
+# bench's hour at every corner, so the storage nodes inside the latches,
+# which cannot move q, are struck at every second onset and the strong
+# strikes at every fourth.
 STRONG = 4
-STRONG_EVERY = 2
 
 TARGETS = [
-    # name, node, level of the node in a write of 1, strength
-    ("q1", "d10", 1, 1),
-    ("q2", "d20", 1, 1),
-    ("latch1", "xctl.xc1_0.x2", 0, 1),
-    ("latch2", "xctl.xc2_0.x2", 0, 1),
-]
-STRONG_TARGETS = [
-    ("q1_strong", "d10", 1, STRONG),
-    ("q2_strong", "d20", 1, STRONG),
+    # name, node, level of the node in a write of 1, strength, onset stride
+    ("q1", "d10", 1, 1, 1),
+    ("q2", "d20", 1, 1, 1),
+    ("latch1", "xctl.xc1_0.x2", 0, 1, 2),
+    ("latch2", "xctl.xc2_0.x2", 0, 1, 2),
+    ("q1_strong", "d10", 1, STRONG, 4),
+    ("q2_strong", "d20", 1, STRONG, 4),
 ]
 
 BANNER = """* ============================================================================
@@ -127,7 +133,7 @@ def pwl(node, levels):
     return f"{source})\nR{node.upper()} {node}_src {node} {SOURCE_OHMS}"
 
 
-def plan(onset_list, strong_every=STRONG_EVERY):
+def plan(onset_list):
     """The cycles in order, each a dict of we, addr, din and its kind."""
     cycles = [dict(we=0, addr=0, din=0, kind="reset") for _ in range(2)]
     cycles.append(dict(we=1, addr=OTHER_WORD, din=1, kind="quiet"))
@@ -135,14 +141,11 @@ def plan(onset_list, strong_every=STRONG_EVERY):
         cycles.append(dict(we=1, addr=STRUCK_WORD, din=din, kind="quiet"))
 
     for number, onset in enumerate(onset_list):
-        targets = TARGETS + (STRONG_TARGETS if number % strong_every == 0 else [])
-        for target in targets:
+        for target in [target for target in TARGETS if number % target[4] == 0]:
             for din in (1, 0):
                 cycles.append(dict(we=1, addr=STRUCK_WORD, din=din, kind="struck",
                                    target=target, onset=onset))
 
-    # the struck word holds 0 here, and this read sets dout low
-    cycles.append(dict(we=0, addr=STRUCK_WORD, din=0, kind="read"))
     cycles.append(dict(we=1, addr=STRUCK_WORD, din=1, kind="held"))
     cycles.append(dict(we=0, addr=OTHER_WORD, din=0, kind="read"))
     cycles.append(dict(we=0, addr=STRUCK_WORD, din=0, kind="read"))
@@ -171,7 +174,6 @@ def slice_netlist():
     copy1 = " ".join(["d10"] + [f"d1{bit}_open" for bit in range(1, 8)])
     copy2 = " ".join(["d20"] + [f"d2{bit}_open" for bit in range(1, 8)])
     tied = " ".join(["vdd"] * 7)
-    codes = " ".join(["vss"] * 10)
     lines = [f"""
 * ----------------------------------------------------------------------------
 * Slice of bit 0
@@ -184,15 +186,17 @@ XCTL clk rst_n we addr0 addr1 addr2 addr3 din0 vss vss vss vss vss vss vss
 """]
     lines.append(wrap([f"wl{word}" for word in range(WORDS)] + ["vdd vss row_decoder"],
                       "XDEC aq0 aq1 aq2 aq3 wl_en"))
-    lines.append("\n* one column, the other seven cells of each word as gate load")
-    lines += [f"XC{word} wl{word} bl10 blb10 bl20 blb20 vdd vss dice_cell" for word in range(WORDS)]
-    lines += [f"XCWL{word} wl{word} vss cparasitic c=19f" for word in range(WORDS)]
+    lines.append("\n* the two accessed cells of the column")
+    lines += [f"XC{word} wl{word} bl10 blb10 bl20 blb20 vdd vss dice_cell" for word in (STRUCK_WORD, OTHER_WORD)]
+    lines.append("\n* word-line wire and the gates of the other seven cells, or of all eight")
+    lines += [f"XCWL{word} wl{word} vss cparasitic c={19 if word in (STRUCK_WORD, OTHER_WORD) else 21}f"
+              for word in range(WORDS)]
     lines.append(f"""
-* bit-line wire as in the array
-XCB1 bl10  vss cparasitic c=12f
-XCB2 blb10 vss cparasitic c=12f
-XCB3 bl20  vss cparasitic c=12f
-XCB4 blb20 vss cparasitic c=12f
+* bit-line wire as in the array and the access junctions of 14 more cells
+XCB1 bl10  vss cparasitic c=16f
+XCB2 blb10 vss cparasitic c=16f
+XCB3 bl20  vss cparasitic c=16f
+XCB4 blb20 vss cparasitic c=16f
 
 XPRE1 pre_n eq_n bl10 blb10 vdd precharge
 XPRE2 pre_n eq_n bl20 blb20 vdd precharge
@@ -206,28 +210,23 @@ XHB bl10 {tied}
 + blb20 {tied}
 + awin clk rst_n alarm hold vdd vss holding_block
 
-* untrimmed amplifiers
-XSP sae bl10 blb10 bl20 blb20 {codes} {codes} dec1 dec2 vdd vss sense_pair
-XCE dec1 dec2 dout vdd vss c_element
-
 * ----------------------------------------------------------------------------
 * Loads of the rest of the macro
 * ----------------------------------------------------------------------------
-* gate loads of 14 more drivers and precharges and 7 more sense pairs
+* gate loads of 14 more drivers and precharges and 8 sense pairs
 XCLWEN wen   vss cparasitic c=75f
 XCLPRE pre_n vss cparasitic c=21f
 XCLEQ  eq_n  vss cparasitic c=11f
-XCLSAE sae   vss cparasitic c=40f
+XCLSAE sae   vss cparasitic c=46f
 
-* core inputs
-XCLALM alarm vss cparasitic c=10f
-XCLOUT dout  vss cparasitic c=20f""")
+* core input
+XCLALM alarm vss cparasitic c=10f""")
     return "\n".join(lines)
 
 
-def deck(onset_list, step, strong_every=STRONG_EVERY):
+def deck(onset_list, step):
     fall, amplitude = double_exponential(PEAK, WIDTH, RISE)
-    cycles = plan(onset_list, strong_every)
+    cycles = plan(onset_list)
     stop = edge(len(cycles)) + 0.5
     out = ["write_strike: strikes on the two data copies of a one-bit slice", BANNER]
 
@@ -237,7 +236,8 @@ def deck(onset_list, step, strong_every=STRONG_EVERY):
 * {STRONG} times the amplitude on it make the copies disagree and test the
 * alarm. A node at 1 is pulled down and a node at 0 up. Onsets run from
 * {onset_list[0]:.2f} ns to {onset_list[-1]:.2f} ns after the rising edge at the clk pin in {step * 1e3:.0f} ps
-* steps, strong ones in {step * strong_every * 1e3:.0f} ps steps.
+* steps on the copy nodes, {2 * step * 1e3:.0f} ps steps inside the latches and {4 * step * 1e3:.0f} ps steps
+* for the strong strikes.
 
 .include ../cells/control.spice
 .include ../cells/row_decoder.spice
@@ -245,8 +245,6 @@ def deck(onset_list, step, strong_every=STRONG_EVERY):
 .include ../cells/precharge.spice
 .include ../cells/write_driver.spice
 .include ../cells/holding_block.spice
-.include ../cells/sense_pair.spice
-.include ../cells/c_element.spice
 
 .option klu
 
@@ -271,9 +269,9 @@ RCAL cal_src cal {SOURCE_OHMS}""")
 * ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
-* every cell starts at 0, so none is left mid-rail by the operating point""")
+* both cells start at 0, so neither is left mid-rail by the operating point""")
     ics = []
-    for word in range(WORDS):
+    for word in (STRUCK_WORD, OTHER_WORD):
         ics += [f"v(xc{word}.x1)=0", f"v(xc{word}.x2)={{vdd}}", f"v(xc{word}.x3)=0", f"v(xc{word}.x4)={{vdd}}"]
     out.append(wrap(ics, ".ic"))
 
@@ -284,7 +282,7 @@ RCAL cal_src cal {SOURCE_OHMS}""")
     for index, cycle in enumerate(cycles):
         if cycle["kind"] != "struck":
             continue
-        name, node, level_of_one, strength = cycle["target"]
+        name, node, level_of_one, strength, _ = cycle["target"]
         level = level_of_one if cycle["din"] else 1 - level_of_one
         start = edge(index) + cycle["onset"]
         direction = "0-to-1" if cycle["din"] else "1-to-0"
@@ -308,9 +306,11 @@ IHELD d10 vss pwl(0 0 {begin:.3f}n 0 {begin + 0.05:.3f}n {HELD_CURRENT} {end:.3f
 {cell_probe(STRUCK_WORD, 0)}
 {cell_probe(OTHER_WORD, 1)}
 BAPART apart 0 v=max(abs(v(bl10)-v(bl20)),abs(v(blb10)-v(blb20)))*(v(wen)>0.5*vdd)
+BSPLIT1 split1 0 v=v(bl10)-v(blb10)
+BSPLIT2 split2 0 v=v(bl20)-v(blb20)
 
 .tran 50p {stop:.3f}n 0 0.5n
-.save v(apart) v(holds1_{STRUCK_WORD}) v(holds0_{STRUCK_WORD}) v(holds1_{OTHER_WORD}) v(hold) v(alarm) v(dout) v(dec1) v(dec2) v(wl{STRUCK_WORD})
+.save v(apart) v(holds1_{STRUCK_WORD}) v(holds0_{STRUCK_WORD}) v(holds1_{OTHER_WORD}) v(hold) v(alarm) v(split1) v(split2) v(wl{STRUCK_WORD})
 + v(xc{STRUCK_WORD}.x1) v(xc{STRUCK_WORD}.x2)""")
 
     quiet = [index for index, cycle in enumerate(cycles) if cycle["kind"] == "quiet"]
@@ -375,22 +375,23 @@ BAPART apart 0 v=max(abs(v(bl10)-v(bl20)),abs(v(blb10)-v(blb20)))*(v(wen)>0.5*vd
     out.append(sum_figure("missed_alarms", 0, missed, "+"))
 
     read_other, read_struck = held + 1, held + 2
+    other_at, struck_at = edge(read_other) + SAMPLE, edge(read_struck) + SAMPLE
     out.append(f"""
 * ----------------------------------------------------------------------------
 * One copy held wrong for a cycle
 * ----------------------------------------------------------------------------
 * The held write must raise the alarm and release the array by the next
-* edge. The next read returns the other word intact, and the struck word
-* then reads with both amplifiers agreeing, whatever value it was left at.
+* edge. The next read splits both pairs of the other word the right way
+* and leaves it intact. The struck word then splits both pairs the same
+* way, so both amplifiers would agree, whatever value it was left at.
 .meas tran held_pin FIND v(alarm) AT={edge(held + 2) - 0.2:.3f}n
 .meas tran held_hold FIND v(hold) AT={edge(held + 1):.3f}n
-.meas tran held_before FIND v(dout) AT={edge(held) - 0.2:.3f}n
-.meas tran held_other_dout FIND v(dout) AT={edge(read_other) + SAMPLE:.3f}n
-.meas tran held_other_cell {cell_check(OTHER_WORD, 1, edge(read_other) + SAMPLE)}
-.meas tran held_dec1 FIND v(dec1) AT={edge(read_struck) + SAMPLE:.3f}n
-.meas tran held_dec2 FIND v(dec2) AT={edge(read_struck) + SAMPLE:.3f}n
-.meas tran held_read FIND v(dout) AT={edge(read_struck) + SAMPLE:.3f}n
-.meas tran held_copy_errors param='6-(held_pin>0.5*vdd)-(held_hold<0.5*vdd)-(held_before<0.5*vdd)-(held_other_dout>0.5*vdd)-held_other_cell-(abs(held_dec1-held_dec2)<0.5*vdd)*(abs(held_dec1-0.5*vdd)>0.4*vdd)'
+.meas tran held_other_split1 FIND v(split1) AT={other_at:.3f}n
+.meas tran held_other_split2 FIND v(split2) AT={other_at:.3f}n
+.meas tran held_other_cell {cell_check(OTHER_WORD, 1, other_at)}
+.meas tran held_split1 FIND v(split1) AT={struck_at:.3f}n
+.meas tran held_split2 FIND v(split2) AT={struck_at:.3f}n
+.meas tran held_copy_errors param='5-(held_pin>0.5*vdd)-(held_hold<0.5*vdd)-(held_other_split1>{SPLIT})*(held_other_split2>{SPLIT})-held_other_cell-(held_split1*held_split2>{SPLIT * SPLIT:.4f})'
 
 .end""")
     return "\n".join(out) + "\n"

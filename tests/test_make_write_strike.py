@@ -45,7 +45,8 @@ def test_pulse_rejects_bad_shape(peak, width, rise):
 
 def test_onsets_cover_both_ends():
     assert strike.onsets(0.5, 0.7, 0.05) == [0.5, 0.55, 0.6, 0.65, 0.7]
-    assert len(strike.onsets(strike.ONSET_FIRST, strike.ONSET_LAST, strike.ONSET_STEP)) == 67
+    assert len(strike.onsets(strike.ONSET_FIRST, strike.ONSET_LAST, strike.SWEEP_STEP)) == 67
+    assert strike.onsets(strike.ONSET_FIRST, strike.ONSET_LAST, strike.ONSET_STEP)[-1] == strike.ONSET_LAST
 
 
 @pytest.mark.parametrize("first, last, step", [(0.5, 0.72, 0.05), (0.7, 0.5, 0.05), (0.5, 0.7, 0)])
@@ -57,7 +58,9 @@ def test_onsets_reject_bad_range(first, last, step):
 def test_plan_alternates_data_and_counts_cases():
     cycles = strike.plan([0.5, 0.55, 0.6])
     struck = [cycle for cycle in cycles if cycle["kind"] == "struck"]
-    assert len(struck) == 3 * 2 * len(strike.TARGETS) + 2 * 2 * len(strike.STRONG_TARGETS)
+    strides = [target[4] for target in strike.TARGETS]
+    assert len(struck) == 2 * sum(len(range(0, 3, stride)) for stride in strides)
+    assert sorted(strides) == [1, 1, 2, 2, 4, 4]
     writes = [cycle["din"] for cycle in cycles if cycle["we"] and cycle["addr"] == strike.STRUCK_WORD
               and cycle["kind"] in ("quiet", "struck")]
     assert all(first != second for first, second in zip(writes[1:], writes[2:]))
@@ -71,7 +74,7 @@ def test_deck_strike_polarity_and_totals():
         if cycle["kind"] != "struck":
             continue
         line = re.search(rf"^IS{index} (\S+) (\S+) exp", text, re.M)
-        name, node, level_of_one, strength = cycle["target"]
+        name, node, level_of_one, strength, _ = cycle["target"]
         level = level_of_one if cycle["din"] else 1 - level_of_one
         assert (line.group(1), line.group(2)) == ((node, "vss") if level else ("vdd", node))
         start = float(re.search(rf"^IS{index} .*?exp\(0 \S+ ([\d.]+)n", text, re.M).group(1))
