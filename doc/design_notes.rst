@@ -97,3 +97,18 @@ deck needed source stepping after gmin stepping failed. The whole-macro
 benches now ramp the supply from 0 V over 5 ns and start the clock at 11 ns,
 so every run starts from the trivial operating point of an unpowered circuit.
 A 30 ns run at sf then started cleanly.
+
+1.10 Trim step at the read's common mode
+----------------------------------------
+
+The sense pair was sized with the search and the measurement both at 60 mV
+below VDD, where 2 samples a corner met every trim row (trim step 2.2 mV and
+range 32.6 mV at slow). Once the calibration read kept its word line closed,
+the trim bench searched at the precharge level and measured at an estimated
+read common mode of 0.3 V below VDD. There the input pair runs at a larger
+overdrive and the capacitor trim moves the offset less: in the full sign-off
+run with 10 samples the step fell to 1.27 mV at slow and 1.32 mV at sf, the
+range to 18.3 mV and 19.2 mV, and the residual reached 4.28 mV at typical and
+fast. The trim unit must grow by about 1.7 times for the read's common mode,
+and the read's common mode at sense enable must be measured on the macro and
+fed to the trim bench. Both are open (first attempt recorded here).

@@ -39,11 +39,74 @@ The blocks and the signals between them are shown below.
                     +--------------------------------------+
 ```
 
-## 2 Results
+## 2 Pins
 
-RESULTS_TABLE
+The macro's pins are listed below. Inputs are sampled at the rising edge of
+clk, through latches that are transparent while clk is low.
 
-## 3 Files
+| pin | direction | function |
+|---|---|---|
+| clk | in | clock up to 100 MHz, high at least 4.5 ns and low at least 2.0 ns |
+| rst_n | in | asynchronous reset, low active; its release starts calibration |
+| we | in | 1 writes din to addr, 0 reads addr |
+| addr[3:0] | in | word address |
+| din[7:0] | in | write data, captured twice (copy 1 and copy 2) |
+| dout[7:0] | out | read data, held from one read to the next |
+| alarm | out | high for the cycle after a write in which the two data copies disagreed |
+| cal_done | out | high once every amplifier is trimmed |
+| vdd, vss | supply | 1.08 V to 1.32 V |
+
+A core that sees alarm high writes the word again.
+
+## 3 Operation
+
+A read opens the addressed word line for one pulse of the word-line chain
+(about 1 ns at typical), and the sense amplifiers fire at the chain's fourth
+stage. Each amplifier's decision is held in its SR latch, and the C-element of
+the bit passes the value to dout only when both amplifiers agree. A write
+drives both bit-line pairs from the two data copies while the word line is
+open. The holding block compares the copies on the bit lines inside an alarm
+window that opens once the drivers have settled and closes about 0.8 ns after
+the pulse. A disagreement holds the word line and the drivers on until one
+chain delay after it ends, and every window closes at the falling clock edge.
+
+Calibration starts at the release of rst_n. The logic holds cal high for 23
+cycles, during which every cycle is a calibration read: precharge off, word
+line closed, the equaliser on for one pulse, then sense enable two gate delays
+after the equaliser opens. The logic searches all 16 amplifiers together, a
+sign and then four magnitude bits from the most significant, each step one
+discarded and three counted decisions with a majority vote, with the half unit
+on the side opposite the trim so that the search rounds.
+
+## 4 Results
+
+Every figure below is from ngspice on the schematic netlists (estimated wire
+loads, no layout), with the kit's sg13_lv models. The run that made each is
+named beside it. The full list of open rows, with their figures and reasons,
+is `signoff/pending`.
+
+| figure | limit | result | corners | run |
+|---|---|---|---|---|
+| write-read errors, checkerboard and inverse | 0 | RESULT_FUNCTION | RESULT_FUNCTION_CORNERS | RUN_FULL |
+| calibration cycles from reset release | at most 40 | RESULT_CAL | RESULT_CAL_CORNERS | RUN_FULL |
+| read access, clock pin to dout | at most 4.0 ns | RESULT_ACCESS | slow, -40 C and 85 C | RUN_FULL |
+| residual offset after trim | at most 4 mV | 4.28 mV (unmet) | typ, fast | RUN_FULL, 10 samples |
+| offset before trim (reported) | none | 11.0 mV | fast | RUN_FULL, 10 samples |
+| trim step | 1.5 mV to 2.5 mV | 1.27 mV (unmet) | slow | RUN_FULL, 10 samples |
+| trim range | at least 30 mV | 18.3 mV (unmet) | slow | RUN_FULL, 10 samples |
+| upsets after a 200 uA strike in hold | 0 | 0 | all five | RUN_FULL |
+| supply current, 100 MHz | at most 0.6 mA | RESULT_POWER | typ | RUN_FULL |
+| stray enables after power-up in reset | 0 | 0 | typ | RUN_STARTUP |
+| alarms in unstruck writes (project row) | 0 | RESULT_FALSE | RESULT_FALSE_CORNERS | RUN_FULL |
+| write errors, strike on a data copy | 0 | not measured yet | | see `signoff/pending` |
+
+The CPU time of the macro bench at typical was 5,034 s of ngspice analysis on
+one core (RUN_FIRST_MACRO). One whole CI run on 8 cores was not timed in the
+session that built this cut; its estimate from the bench times is about
+100 minutes, set by the macro bench at five corners.
+
+
+## 5 Files
 
 The design files are listed below.
 
@@ -57,7 +120,7 @@ The design files are listed below.
 | doc/ | the design review table and the design notes |
 | tests/ | pytest tests of the scripts and the logic, with their inputs in tests/cases/ |
 
-## 4 Use
+## 6 Use
 
 The project needs `signoff`, the sign-off tool installed on the machine, which
 judges every figure against the locked limits. Its last line is the verdict,
