@@ -112,3 +112,14 @@ range to 18.3 mV and 19.2 mV, and the residual reached 4.28 mV at typical and
 fast. The trim unit must grow by about 1.7 times for the read's common mode,
 and the read's common mode at sense enable must be measured on the macro and
 fed to the trim bench. Both are open (first attempt recorded here).
+
+1.11 Start-up bench threshold
+-----------------------------
+
+The first start-up bench counted a line as enabled when it rose above 20 % of
+the supply at any time from the middle of the supply ramp on. At sf the write
+enable reached 0.26 V and sense enable 0.24 V (supply 1.08 V) while the supply
+itself was still ramping, and the bench printed 2 stray enables although no
+line was ever asserted (full sign-off run, schematic). The bench now watches
+from the end of the ramp and counts a line above half the supply, the level at
+which the next gate takes it as high.

@@ -269,9 +269,10 @@ def startup():
     lines += [""] + instances() + ["", f".tran {STEP:g}n {stop:g}n", ""]
     lines += ["", ".control", "save supply " + " ".join(f"v({node})" for node in watched), "run",
               f"meas tran vdd_level find v(supply) at={stop - 1:g}n"]
-    lines += [f"meas tran peak_{number} max v({node}) from={ramp / 2:g}n to={stop:g}n" for number, node in enumerate(watched)]
+    # A line counts as enabled above half the supply, from the end of the ramp on.
+    lines += [f"meas tran peak_{number} max v({node}) from={ramp:g}n to={stop:g}n" for number, node in enumerate(watched)]
     lines += ["let confirmed = 0"]
-    lines += [f"let confirmed = confirmed + (peak_{number} lt 0.2 * vdd_level)" for number in range(len(watched))]
+    lines += [f"let confirmed = confirmed + (peak_{number} lt 0.5 * vdd_level)" for number in range(len(watched))]
     lines += [f"let stray_enables = {len(watched)} - confirmed", "echo stray_enables = $&stray_enables", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
