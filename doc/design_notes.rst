@@ -123,3 +123,15 @@ itself was still ramping, and the bench printed 2 stray enables although no
 line was ever asserted (full sign-off run, schematic). The bench now watches
 from the end of the ramp and counts a line above half the supply, the level at
 which the next gate takes it as high.
+
+1.12 Whole-macro decks at the slow corner
+-----------------------------------------
+
+At slow (ss, 1.08 V, -40 C) the whole-macro decks run about ten times slower
+than at typical. In the full sign-off run the start-up bench, 160 ns of
+simulated time, did not finish within its 30 minutes at slow while it took
+about 4 minutes at typical, and the access bench at slow and -40 C hung in
+gmin stepping of its operating point. The hold-strike and trim benches, which
+hold one cell or one sense pair, ran normally at slow. The cause is not found
+yet. It is open, and the rows that need a whole-macro run at slow are on the
+pending list.

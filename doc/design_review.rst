@@ -113,10 +113,13 @@ is not built yet says so, and its part stands on the pending list.
    * - R10
      - CI time was budgeted three to four times too low.
      - high
-     - The function rows run without mismatch, the strike benches run on a
-       one-bit slice, and the macro bench has its own time limit.
-     - The CPU time of the macro bench at typical and the wall time of one
-       whole CI run are recorded in the README's results.
+     - The function rows run without mismatch, the strike bench runs on a
+       one-bit slice with 0.3 ns onset steps (the 50 ps sweep is the make
+       target write-strike-sweep), and the access and power benches run
+       with the trims at zero. The macro bench still costs about 84 CPU
+       minutes at typical, more than the plan's 20, so the finding is open.
+     - The macro bench at typical took 5,034 s of analysis on one core. A
+       whole CI run was not timed yet (pending).
    * - S1
      - A strike flips a data-copy register during a write. Nothing reloads it
        in that cycle, so the drivers hold the two pairs apart until the

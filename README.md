@@ -82,26 +82,29 @@ on the side opposite the trim so that the search rounds.
 
 Every figure below is from ngspice on the schematic netlists (estimated wire
 loads, no layout), with the kit's sg13_lv models. The run that made each is
-named beside it. The full list of open rows, with their figures and reasons,
+named beside it: the first macro run is `signoff sim signoff/regfile.toml
+macro --corner typ` on commit 3835c68, whose calibration read still opened
+word 0 (design notes, section 1.7); the full run is `signoff run
+signoff/regfile.toml` on commit deb8e96, before the supply ramp of section 1.9. The full list of open rows, with their figures and reasons,
 is `signoff/pending`.
 
 | figure | limit | result | corners | run |
 |---|---|---|---|---|
-| write-read errors, checkerboard and inverse | 0 | RESULT_FUNCTION | RESULT_FUNCTION_CORNERS | RUN_FULL |
-| calibration cycles from reset release | at most 40 | RESULT_CAL | RESULT_CAL_CORNERS | RUN_FULL |
-| read access, clock pin to dout | at most 4.0 ns | RESULT_ACCESS | slow, -40 C and 85 C | RUN_FULL |
-| residual offset after trim | at most 4 mV | 4.28 mV (unmet) | typ, fast | RUN_FULL, 10 samples |
-| offset before trim (reported) | none | 11.0 mV | fast | RUN_FULL, 10 samples |
-| trim step | 1.5 mV to 2.5 mV | 1.27 mV (unmet) | slow | RUN_FULL, 10 samples |
-| trim range | at least 30 mV | 18.3 mV (unmet) | slow | RUN_FULL, 10 samples |
-| upsets after a 200 uA strike in hold | 0 | 0 | all five | RUN_FULL |
-| supply current, 100 MHz | at most 0.6 mA | RESULT_POWER | typ | RUN_FULL |
-| stray enables after power-up in reset | 0 | 0 | typ | RUN_STARTUP |
-| alarms in unstruck writes (project row) | 0 | RESULT_FALSE | RESULT_FALSE_CORNERS | RUN_FULL |
+| write-read errors, checkerboard and inverse | 0 | 0 | typ | first macro run |
+| calibration cycles from reset release | at most 40 | 23 | typ | first macro run |
+| read access, clock pin to dout | at most 4.0 ns | 3.31 ns at 85 C; -40 C not finished | slow | full run |
+| residual offset after trim | at most 4 mV | 4.28 mV (unmet) | typ, fast | full run, 10 samples |
+| offset before trim (reported) | none | 11.0 mV | fast | full run, 10 samples |
+| trim step | 1.5 mV to 2.5 mV | 1.27 mV (unmet) | slow | full run, 10 samples |
+| trim range | at least 30 mV | 18.3 mV (unmet) | slow | full run, 10 samples |
+| upsets after a 200 uA strike in hold | 0 | 0 | all five | full run |
+| supply current, 100 MHz, trims at zero | at most 0.6 mA | 0.371 mA | typ | full run |
+| stray enables after power-up in reset | 0 | 0 at typ, fast, fs; 2 at sf with the first bench (design notes, section 1.11); slow not finished | | full run |
+| alarms in unstruck writes (project row) | 0 | 0 | typ | first macro run |
 | write errors, strike on a data copy | 0 | not measured yet | | see `signoff/pending` |
 
 The CPU time of the macro bench at typical was 5,034 s of ngspice analysis on
-one core (RUN_FIRST_MACRO). One whole CI run on 8 cores was not timed in the
+one core (first macro run). One whole CI run on 8 cores was not timed in the
 session that built this cut; its estimate from the bench times is about
 100 minutes, set by the macro bench at five corners.
 
