@@ -135,3 +135,12 @@ gmin stepping of its operating point. The hold-strike and trim benches, which
 hold one cell or one sense pair, ran normally at slow. The cause is not found
 yet. It is open, and the rows that need a whole-macro run at slow are on the
 pending list.
+
+1.13 Leakage bench figure
+-------------------------
+
+In the full sign-off run the leakage bench at fast measured a mean supply
+current of -3.2 uA over its idle window (about 25 nA a bit, above the stretch
+row's 4 nA, with the logic's 162 output buffers on the same supply), but the
+control script then found no vector for the measure and printed no figure.
+The cause is not found yet. The stretch row gates nothing and stays open.
