@@ -46,20 +46,17 @@ HELD_CURRENT = 1e-3     # A, one copy held wrong for a cycle
 SPLIT = 0.05            # V, least bit-line split of a read
 
 # The copy nodes resist 100 uA, so the alarm path is also exercised by
-# strikes of four times the charge on them. One run must stay within the
-# bench's hour at every corner, so the storage nodes inside the latches,
-# which cannot move q, are struck at every second onset and the strong
-# strikes at every fourth.
+# strikes of four times the charge on them, at every second onset.
 STRONG = 4
 
 TARGETS = [
     # name, node, level of the node in a write of 1, strength, onset stride
     ("q1", "d10", 1, 1, 1),
     ("q2", "d20", 1, 1, 1),
-    ("latch1", "xctl.xc1_0.x2", 0, 1, 2),
-    ("latch2", "xctl.xc2_0.x2", 0, 1, 2),
-    ("q1_strong", "d10", 1, STRONG, 4),
-    ("q2_strong", "d20", 1, STRONG, 4),
+    ("latch1", "xctl.xc1_0.x2", 0, 1, 1),
+    ("latch2", "xctl.xc2_0.x2", 0, 1, 1),
+    ("q1_strong", "d10", 1, STRONG, 2),
+    ("q2_strong", "d20", 1, STRONG, 2),
 ]
 
 BANNER = """* ============================================================================
@@ -236,8 +233,7 @@ def deck(onset_list, step):
 * {STRONG} times the amplitude on it make the copies disagree and test the
 * alarm. A node at 1 is pulled down and a node at 0 up. Onsets run from
 * {onset_list[0]:.2f} ns to {onset_list[-1]:.2f} ns after the rising edge at the clk pin in {step * 1e3:.0f} ps
-* steps on the copy nodes, {2 * step * 1e3:.0f} ps steps inside the latches and {4 * step * 1e3:.0f} ps steps
-* for the strong strikes.
+* steps, and in {2 * step * 1e3:.0f} ps steps for the strong strikes.
 
 .include ../cells/control.spice
 .include ../cells/row_decoder.spice

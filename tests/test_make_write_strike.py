@@ -60,7 +60,7 @@ def test_plan_alternates_data_and_counts_cases():
     struck = [cycle for cycle in cycles if cycle["kind"] == "struck"]
     strides = [target[4] for target in strike.TARGETS]
     assert len(struck) == 2 * sum(len(range(0, 3, stride)) for stride in strides)
-    assert sorted(strides) == [1, 1, 2, 2, 4, 4]
+    assert sorted(strides) == [1, 1, 1, 1, 2, 2]
     writes = [cycle["din"] for cycle in cycles if cycle["we"] and cycle["addr"] == strike.STRUCK_WORD
               and cycle["kind"] in ("quiet", "struck")]
     assert all(first != second for first, second in zip(writes[1:], writes[2:]))

@@ -104,9 +104,12 @@ is `signoff/pending`.
 | write errors, strike on a data copy | 0 | not measured yet | | see `signoff/pending` |
 
 The CPU time of the macro bench at typical was 5,034 s of ngspice analysis on
-one core (first macro run). One whole CI run on 8 cores was not timed in the
-session that built this cut; its estimate from the bench times is about
-100 minutes, set by the macro bench at five corners.
+one core (first macro run). In the full run, with more benches than cores, no
+corner of the macro bench finished within its 90-minute limit, so the
+calibration read of section 3 has not yet been through a whole macro run. One
+whole CI run on 8 cores has not been timed; the whole-macro benches at the
+slow corner run about ten times slower than at typical (design notes, section
+1.12), so CI does not yet fit its time.
 
 
 ## 5 Files
