@@ -50,15 +50,17 @@ XMN4 x4 x1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 * ----------------------------------------------------------------------------
 * Output C-element
 * ----------------------------------------------------------------------------
-* x2 and x4 both hold not d. q follows only when they agree.
+* x2 and x4 both hold not d. q follows only when they agree. The stacks are
+* wide so that a 100 uA strike on q at slow leaves the driver's input on
+* its side of the threshold.
 
 * stacked pull-up, 2x the pull-down
-XMPC1 pc x2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMPC2 q  x4 pc  vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPC1 pc x2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPC2 q  x4 pc  vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * stacked pull-down
-XMNC2 q  x4 nc  vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNC1 nc x2 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNC2 q  x4 nc  vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNC1 nc x2 vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * keeper, long channel so the C-element overrides it
 XKF q  qk vdd vss gate_inv wn=0.15u wp=0.15u

@@ -144,3 +144,16 @@ current of -3.2 uA over its idle window (about 25 nA a bit, above the stretch
 row's 4 nA, with the logic's 162 output buffers on the same supply), but the
 control script then found no vector for the measure and printed no figure.
 The cause is not found yet. The stretch row gates nothing and stays open.
+
+1.14 Data-copy output stage and short disagreements
+---------------------------------------------------
+
+With the copy latch's output C-element at 0.8 um and 0.4 um, two 100 uA strikes
+at onset 1.4 ns at slow left the copy lines 0.59 V and 0.69 V apart with no
+alarm. The stage was doubled to 1.6 um and 0.8 um, after which no 100 uA
+strike disturbs the copy node at typ, slow or sf (write_strike, 0.3 ns onset
+steps, schematic). Every disagreement then comes from the bench's strikes of
+four times the charge, and at slow four of them, at onset 1.1 ns just before
+wen rises, keep the lines apart for only 150 ps to 190 ps. The comparator path
+filters that pulse, so the alarm is missed although the write is correct.
+A more sensitive comparator that still stays quiet in normal writes is open.
