@@ -101,7 +101,7 @@ is `signoff/pending`.
 | supply current, 100 MHz, trims at zero | at most 0.6 mA | 0.371 mA | typ | full run |
 | stray enables after power-up in reset | 0 | 0 at typ, fast, fs; 2 at sf with the first bench (design notes, section 1.11); slow not finished | | full run |
 | alarms in unstruck writes (project row) | 0 | 0 | typ | first macro run |
-| write errors, strike on a data copy | 0 | not measured yet | | see `signoff/pending` |
+| write errors, strike on a data copy (schematic) | 0 | 0; missed alarms 4 at slow (unmet) | typ, slow, sf | write_strike, 0.3 ns onset steps, committed deck |
 
 The CPU time of the macro bench at typical was 5,034 s of ngspice analysis on
 one core (first macro run). In the full run, with more benches than cores, no
