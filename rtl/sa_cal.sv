@@ -86,7 +86,12 @@ module sa_cal (
       end
     end
 
-  assign cal = reset_sync_n & !cal_done;
+  // cal is high from reset and falls only at a falling clk edge. The macro
+  // gates its windows with cal, so it must never move while clk is high: a
+  // late fall at the done edge would reopen the word line for part of a pulse.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) cal <= 1'b1;
+    else        cal <= !cal_done;
 
   // magnitude bit under trial in each step
   function automatic logic [3:0] trial_bit(logic [2:0] number);

@@ -97,11 +97,11 @@ def stimulus(accesses, source_ohms=200, calibrate=True):
     return lines, stop, release
 
 
-def instances(calibrate=True):
+def instances(calibrate=True, logic_supply="supply"):
     codes = code_ports()
     macro = (["clk", "rst_n", "we"] + bus("addr", 4) + bus("din", BITS) + bus("dout", BITS) + ["alarm", "cal"]
              + codes + bus("dec", AMPLIFIERS) + ["supply", "vss", "regfile"])
-    logic = ["clk", "rst_n" if calibrate else "logic_rst_n"] + bus("dec", AMPLIFIERS) + ["cal", "cal_done"] + codes + ["supply", "vss", "sa_cal_io"]
+    logic = ["clk", "rst_n" if calibrate else "logic_rst_n"] + bus("dec", AMPLIFIERS) + ["cal", "cal_done"] + codes + [logic_supply, "vss", "sa_cal_io"]
     lines = ["* ----------------------------------------------------------------------------",
              "* Macro and calibration logic",
              "* ----------------------------------------------------------------------------",
@@ -257,23 +257,48 @@ def power():
 
 
 def startup():
-    """Supply ramp with reset held low and the clock running; no window may open."""
-    ramp, stop = 100.0, 160.0
-    watched = [f"xrf.wl{word}" for word in range(WORDS)] + ["xrf.wen", "xrf.sae", "xrf.hold"]
-    lines = ["Register-file macro: power-up under reset"]
-    lines += header("startup.sp", "Supply ramp under reset, stray enables")
-    lines += ["VDD supply 0 pwl(0 0 " + f"{ramp:g}n" + " {vdd})", "VSS vss 0 0",
-              f"VCLK clk_src 0 pulse(0 {{vdd}} {ramp + FIRST_EDGE:g}n {EDGE / 0.8:.4g}n {EDGE / 0.8:.4g}n {HIGH - EDGE / 0.8:.4g}n {PERIOD:g}n)",
-              "RCLK clk_src clk 200", "RRST rst_n 0 200", "RWE we 0 200"]
-    lines += [f"R{name.upper()} {name} 0 200" for name in bus("addr", 4) + bus("din", BITS)]
-    lines += [""] + instances() + ["", f".tran {STEP:g}n {stop:g}n", ""]
-    lines += ["", ".control", "save supply " + " ".join(f"v({node})" for node in watched), "run",
-              f"meas tran vdd_level find v(supply) at={stop - 1:g}n"]
-    # A line counts as enabled above half the supply, from the end of the ramp on.
-    lines += [f"meas tran peak_{number} max v({node}) from={ramp:g}n to={stop:g}n" for number, node in enumerate(watched)]
-    lines += ["let confirmed = 0"]
-    lines += [f"let confirmed = confirmed + (peak_{number} lt 0.5 * vdd_level)" for number in range(len(watched))]
-    lines += [f"let stray_enables = {len(watched)} - confirmed", "echo stray_enables = $&stray_enables", "quit", ".endc", ".end", ""]
+    """Supply ramp under reset, release and calibration, then two reads of word 0.
+
+    stray_enables sums three counts, each from the end of the ramp on, with the
+    threshold at 20% of the supply: any window that opens before the first edge
+    after reset release, any pulse that peaks between 20% and 80% in a later
+    cycle (a runt at the start or end of calibration), and any latch, C-element
+    or alarm output that is not at a rail just before release.
+    """
+    stim, _, release = stimulus([])
+    first = next(cycle for cycle in range(100) if edge(cycle) > release)
+    last = first + 23 + 2
+    stop = edge(last) + 0.5
+    windows = [f"xrf.wl{word}" for word in range(WORDS)] + ["xrf.wen", "xrf.sae", "xrf.hold"]
+    states = (bus("dec", AMPLIFIERS) + bus("dout", BITS) + ["alarm", "cal"] + [f"xrf.aq{bit}" for bit in range(4)]
+              + [f"xrf.d{copy}{bit}" for copy in (1, 2) for bit in range(BITS)])
+    lines = ["Register-file macro: power-up under reset into calibration"]
+    lines += header("startup.sp", "Power-up, reset release and calibration, stray enables")
+    lines += stim + [""] + instances() + ["", f".tran {STEP:g}n {stop:.4g}n", ""]
+    lines += control_start(["clk", "supply"] + windows + states)
+    lines += ["let low = 0.2 * vdd_level", "let high = 0.8 * vdd_level", ""]
+
+    lines += ["* windows before the first edge after release", "let early = 0"]
+    for number, node in enumerate(windows):
+        lines.append(f"meas tran early_{number} max v({node}) from={RAMP:g}n to={edge(first) - 0.05:.4g}n")
+        lines.append(f"let early = early + (early_{number} gt low)")
+
+    lines += ["", "* runt pulses, cycle by cycle", "let runts = 0"]
+    for cycle in range(first, last):
+        for number, node in enumerate(windows):
+            name = f"peak_{cycle}_{number}"
+            lines.append(f"meas tran {name} max v({node}) from={edge(cycle) - 0.05:.4g}n to={edge(cycle + 1) - 0.05:.4g}n")
+            lines.append(f"let runts = runts + ({name} gt low) * ({name} lt high)")
+
+    lines += ["", "* states just before release", "let mid_rail = 0"]
+    for number, node in enumerate(states):
+        lines.append(f"meas tran state_{number} find v({node}) at={release - 0.1:.4g}n")
+        lines.append(f"let mid_rail = mid_rail + (state_{number} gt low) * (state_{number} lt high)")
+    lines += ["let cal_low = 1 - (state_" + str(states.index("cal")) + " gt high)"]
+
+    lines += ["", "let stray_enables = early + runts + mid_rail + cal_low",
+              "echo early_enables = $&early", "echo runt_pulses = $&runts", "echo mid_rail_nodes = $&mid_rail",
+              "echo stray_enables = $&stray_enables", "rusage", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -284,15 +309,18 @@ def leakage():
     lines += header("leakage.sp", "Standby supply current of the idle macro")
     lines += ["VDD supply 0 {vdd}", "VSS vss 0 0", "RCLK clk 0 200", "VRST rst_src 0 {vdd}", "RRST rst_src rst_n 200", "RWE we 0 200"]
     lines += [f"R{name.upper()} {name} 0 200" for name in bus("addr", 4) + bus("din", BITS)]
-    lines += [""] + instances() + [""]
+    lines += ["* The logic's output buffers are on a supply of their own, so that only the",
+              "* macro's leakage is measured."]
+    lines += ["VDDLOGIC vdd_logic 0 {vdd}", ""] + instances(logic_supply="vdd_logic") + [""]
     lines.append("* cell states, so that no cell starts metastable")
     for word in range(WORDS):
         for bit in range(BITS):
             one = ((CHECKERBOARD >> bit) & 1) ^ (word % 2)
             levels = ("{vdd}", "0", "{vdd}", "0") if one else ("0", "{vdd}", "0", "{vdd}")
             lines.append(f".ic " + " ".join(f"v(xrf.xarr.xc{word}_{bit}.x{node + 1})={level}" for node, level in enumerate(levels)))
-    lines += ["", f".tran 50p {stop:g}n", f".meas tran idd avg i(VDD) from={settle:g}n to={stop:g}n",
-              "", ".control", "save i(VDD)", "run", f"let leakage_na_per_bit = -idd * 1e9 / {WORDS * BITS}",
+    lines += ["", f".tran 50p {stop:g}n",
+              "", ".control", "save i(VDD)", "run", f"meas tran idd avg i(VDD) from={settle:g}n to={stop:g}n",
+              f"let leakage_na_per_bit = -idd * 1e9 / {WORDS * BITS}",
               "echo leakage_na_per_bit = $&leakage_na_per_bit", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -3,6 +3,7 @@
 # Tests of the whole-macro bench script
 # ============================================================================
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -98,3 +99,58 @@ def test_false_alarms_count_every_write():
     first = next(line for line in lines if line.startswith("meas tran hold_"))
     start, stop = (float(value) for value in re.findall(r"(?:from|to)=([\d.]+)n", first))
     assert start == benches.edge(benches.first_access()) and stop - start == benches.HIGH
+
+
+# ----------------------------------------------------------------------------
+# Start-up counts on made-up waveforms
+# ----------------------------------------------------------------------------
+def startup_counts(tmp_path, shapes):
+    """Runs the start-up bench's control block on sources that stand for its nodes.
+
+    shapes maps a node to a list of (time_ns, volts); every other saved node
+    sits at 0 V, and the supply at 1.2 V.
+    """
+    text = benches.startup()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    stop = re.search(r"^\.tran \S+ (\S+)n$", text, re.MULTILINE).group(1)
+    saved = re.search(r"^save (.*)$", control, re.MULTILINE).group(1).split()
+    lines = ["Start-up counts on made-up waveforms"]
+    for number, node in enumerate(saved):
+        points = shapes.get(node, [(0, 1.2 if node == "supply" else 0.0)])
+        pwl = " ".join(f"{time:g}n {volts:g}" for time, volts in points)
+        lines += [f"V{number} {node} 0 pwl({pwl})", f"R{number} {node} 0 1k"]
+    lines += [f".tran 0.1n {stop}n", control, ".end", ""]
+    (tmp_path / "startup_counts.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "startup_counts.sp"], cwd=tmp_path, capture_output=True, text=True)
+    counts = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return {name: float(counts[name]) for name in ("early_enables", "runt_pulses", "mid_rail_nodes", "stray_enables")}
+
+
+def pulse(start, volts, width=1.0):
+    return [(0, 0), (start, 0), (start + 0.1, volts), (start + width, volts), (start + width + 0.1, 0)]
+
+
+def test_startup_counts_each_fault(tmp_path):
+    _, _, release = benches.stimulus([])
+    first = next(cycle for cycle in range(100) if benches.edge(cycle) > release)
+    shapes = {
+        "cal": [(0, 1.2)],
+        "xrf.wl0": pulse(benches.edge(first + 1) + 0.5, 1.2),      # a full read pulse, not counted
+        "xrf.sae": pulse(benches.edge(first + 5) + 0.5, 0.5),      # runt inside calibration
+        "xrf.hold": pulse(release - 6.0, 0.3),                     # opens in reset
+        "dec3": [(0, 0.6)],                                        # latch left mid-rail
+    }
+    counts = startup_counts(tmp_path, shapes)
+    assert counts == {"early_enables": 1, "runt_pulses": 1, "mid_rail_nodes": 1, "stray_enables": 3}
+
+
+def test_startup_counts_cal_low_in_reset(tmp_path):
+    counts = startup_counts(tmp_path, {"cal": [(0, 0.0)]})
+    assert counts["stray_enables"] == 1 and counts["early_enables"] == 0
+
+
+def test_startup_quiet_run_counts_nothing(tmp_path):
+    _, _, release = benches.stimulus([])
+    first = next(cycle for cycle in range(100) if benches.edge(cycle) > release)
+    shapes = {"cal": [(0, 1.2)], "xrf.wen": pulse(benches.edge(first + 24) + 0.5, 1.2)}
+    assert startup_counts(tmp_path, shapes)["stray_enables"] == 0

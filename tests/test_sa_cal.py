@@ -22,7 +22,6 @@ RESET_BENCH = ROOT / "tests" / "cases" / "sa_cal_reset_tb.sv"
 RTL = ROOT / "rtl" / "sa_cal.sv"
 
 DONE_EDGE = 23      # reset release to cal_done, in clock edges
-CAL_EDGE = 2        # reset synchroniser
 CLOCK_EDGES = 30    # clk_last is this rising edge
 LANES = 16
 
@@ -46,8 +45,8 @@ EXPECTED = {
     15: (3.7, 4),
 }
 
-TIMES = ["clk_first", "clk_last", "t_release", "t_cal_rise", "t_cal_fall", "t_done"]
-LEVELS = ["cal_end", "done_end"]
+TIMES = ["clk_first", "clk_last", "t_release", "t_cal_fall", "t_done"]
+LEVELS = ["cal_reset", "cal_end", "done_end"]
 PER_LANE = ["overlap", "code_p", "code_n", "late_code_p", "late_code_n",
             "search_half_p", "search_half_n", "end_half_p", "end_half_n"]
 NAMES = TIMES + LEVELS + [f"{name}{lane}" for lane in range(LANES) for name in PER_LANE]
@@ -99,11 +98,12 @@ def check_run(figures):
     count, lag, period = edges_between(figures, release, figures["t_done"])
     assert count == DONE_EDGE, f"cal_done {count} edges after reset release"
     assert 0 < lag < period / 4, f"cal_done {lag * 1e9:.2f} ns after its edge"
-    count, lag, period = edges_between(figures, release, figures["t_cal_rise"])
-    assert count == CAL_EDGE, f"cal rises {count} edges after reset release"
-    assert 0 < lag < period / 4
+    assert level(figures["cal_reset"], "cal_reset") == 1, "cal low in reset"
+
+    # cal falls at the falling edge after cal_done, never while clk is high
     count, lag, period = edges_between(figures, release, figures["t_cal_fall"])
     assert count == DONE_EDGE, f"cal falls {count} edges after reset release"
+    assert period / 2 < lag < 3 * period / 4, f"cal falls {lag * 1e9:.2f} ns after its rising edge"
     assert level(figures["cal_end"], "cal_end") == 0
     assert level(figures["done_end"], "done_end") == 1
 
@@ -169,8 +169,8 @@ def test_missing_library_fails(tmp_path):
 def good_log():
     """Figures of a correct run: edges every 10 ns from 10 ns, release at 35 ns."""
     lines = {"clk_first": 10e-9, "clk_last": 300e-9, "t_release": 35e-9,
-             "t_cal_rise": 50.4e-9, "t_cal_fall": 260.4e-9, "t_done": 260.4e-9,
-             "cal_end": 0.0, "done_end": 1.0}
+             "t_cal_fall": 265.4e-9, "t_done": 260.4e-9,
+             "cal_reset": 1.0, "cal_end": 0.0, "done_end": 1.0}
     for lane, (offset, code) in EXPECTED.items():
         lines.update({f"overlap{lane}": 0.0,
                       f"code_p{lane}": max(code, 0), f"code_n{lane}": max(-code, 0),
@@ -199,7 +199,9 @@ def test_garbled_log_fails(change):
 @pytest.mark.parametrize("name, value", [
     ("t_done", 270.4e-9),           # one cycle late
     ("t_done", 250.4e-9),           # one cycle early
-    ("t_cal_rise", 60.4e-9),        # cal a cycle late
+    ("t_cal_fall", 260.4e-9),       # cal falls while clk is high
+    ("t_cal_fall", 275.4e-9),       # cal a cycle late
+    ("cal_reset", 0.0),             # cal low in reset
     ("code_p3", 3.0),               # k + 0.3 rounded up
     ("code_n4", 2.0),               # k + 0.7 rounded down
     ("search_half_n1", 0.0),        # half unit on the trim side

@@ -127,11 +127,11 @@ let mid = supply/2
 meas tran clk_first   when v(clk)=$&mid rise=1
 meas tran clk_last    when v(clk)=$&mid rise=30
 meas tran t_release   when v(rst_n)=$&mid rise=1
-meas tran t_cal_rise  when v(cal)=$&mid rise=1
 meas tran t_cal_fall  when v(cal)=$&mid fall=1
 meas tran t_done      when v(cal_done)=$&mid rise=1
 let cal_level  = v(cal)/supply
 let done_level = v(cal_done)/supply
+meas tran cal_reset   find cal_level at=30n
 meas tran cal_end     find cal_level at=345n
 meas tran done_end    find done_level at=345n
 

@@ -57,7 +57,7 @@ module sa_cal_reset_tb;
 
   task automatic check_reset(string where);
     check_known(where);
-    if (outputs !== '0) fail({where, ": output not 0 in reset"});
+    if (outputs !== {1'b1, 161'b0}) fail({where, ": outputs not cal alone in reset"});
   endtask
 
   task automatic check_sides(string where);
@@ -76,8 +76,11 @@ module sa_cal_reset_tb;
       edges++;
       check_known(where);
       check_sides(where);
-      if (cal !== (edges >= 2 && edges < DONE_EDGE))
+      if (cal !== 1'b1)
         fail($sformatf("%s: cal %b after edge %0d", where, cal, edges));
+      @(negedge clk) #1;
+      if (cal !== (edges < DONE_EDGE))
+        fail($sformatf("%s: cal %b after falling edge %0d", where, cal, edges));
       if (edges >= 7 && edges < DONE_EDGE) begin
         if ((half_p ^ half_n) !== 16'hffff)
           fail($sformatf("%s: not one half unit a lane after edge %0d", where, edges));
