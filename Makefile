@@ -63,3 +63,9 @@ write-strike-sweep: all
 	mkdir -p build
 	python3 scripts/make_write_strike.py --onsets 0.5 3.8 0.05 --out build/write_strike_sweep.sp
 	signoff sim signoff/regfile.toml write_strike --corner slow,sf -D strike_deck=build/write_strike_sweep.sp --out build/sweep
+
+# Each block's shortest bench at the crossing that the corners leave out:
+# fast process and hot at the low supply. Slow and cold is the slow corner.
+.PHONY: crossings
+crossings: all
+	signoff sim signoff/regfile.toml hold_strike write_strike trim startup access --corner fast --at vdd=1.08 --samples 2 --out build/crossings

@@ -197,7 +197,11 @@ bench at typ with each setting, schematic). The table below compares them.
      - 231, 230
 
 The access time moved by 28 ps at most, 0.7 % of the 4.0 ns limit, and the
-run took 3.6 times less CPU time, so every bench uses xtrtol=7. KLU was not
+run took 3.6 times less CPU time, so every bench uses xtrtol=7. With both
+settings the macro bench ran through at slow and at sf, with 0 errors, 23
+calibration cycles and no false alarm, in 2,517 s and 2,632 s of analysis on a
+loaded machine (signoff sim of the macro bench at slow and at sf, schematic,
+commit 4494471). KLU was not
 used, since it once stopped the co-simulated decks (section 1.4).
 
 1.16 Start-up bench that could not fail
