@@ -137,9 +137,12 @@ XS7 sa2 sae vdd vss gate_inv wn=3.0u wp=6.0u
 * ----------------------------------------------------------------------------
 * Alarm window
 * ----------------------------------------------------------------------------
-* Opens four stages after the edge, once the drivers have settled.
-XA1 w p4 awu vdd vss gate_nand2
-XA2 ckr aclosen awv vdd vss gate_nand2
-XA3 awu awv awin vdd vss gate_nor2 wn=0.4u wp=1.2u
+* awin = ckr and w and (wen or not aclose). It opens two fast gates after
+* ckr, ahead of wen, so the drivers are never on outside it. It stays open
+* while hold keeps wen on past aclose, and ckr closes it at the falling edge.
+XA1 w ckr awu vdd vss gate_nand2
+XA2 aclose wenn awc vdd vss gate_nand2
+XA3 awc awcn vdd vss gate_inv
+XA4 awu awcn awin vdd vss gate_nor2 wn=0.4u wp=1.2u
 
 .ends control

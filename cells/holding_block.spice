@@ -8,14 +8,17 @@
 * ----------------------------------------------------------------------------
 * Comparator of two lines
 * ----------------------------------------------------------------------------
-* y = a xor b as a transmission-gate multiplexer, two gate delays from the
-* lines. A skew of a few ps between two lines falling together gives a
-* pulse too short to pass the gates behind it.
+* y = a xor b as a transmission-gate multiplexer on restored levels, so a
+* line left near mid-rail by a strike still gives a full-swing output.
+* Both inputs see the same two inverters, so lines falling together give
+* only a glitch as short as their skew, which the NOR below integrates away.
 .subckt holding_block_xor a b y vdd vss
-XIA a an vdd vss gate_inv wn=0.3u wp=0.6u
-XIB b bn vdd vss gate_inv wn=0.3u wp=0.6u
-XTA bn y a  an vdd vss gate_tg wn=0.3u wp=0.6u
-XTB b  y an a  vdd vss gate_tg wn=0.3u wp=0.6u
+XIA  a  an vdd vss gate_inv wn=0.3u wp=1.6u
+XIA2 an ar vdd vss gate_inv wn=0.6u wp=1.2u
+XIB  b  bn vdd vss gate_inv wn=0.3u wp=1.6u
+XIB2 bn br vdd vss gate_inv wn=0.6u wp=1.2u
+XTA bn y ar an vdd vss gate_tg wn=0.6u wp=0.6u
+XTB br y an ar vdd vss gate_tg wn=0.6u wp=0.6u
 .ends holding_block_xor
 
 * ----------------------------------------------------------------------------
@@ -24,29 +27,29 @@ XTB b  y an a  vdd vss gate_tg wn=0.3u wp=0.6u
 * A disagreement pulls the NOR down and the NAND up through their parallel
 * devices. The stacks act only when the copies agree again.
 .subckt holding_block_nor4 a b c d y vdd vss
-* stacked pull-up
-XMPA p1 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMPB p2 b p1  vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMPC p3 c p2  vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMPD y  d p3  vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* parallel pull-down
-XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMND y d vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* stacked pull-up, weak so a disagreement is stretched as the NOR recovers
+XMPA p1 a vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMPB p2 b p1  vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMPC p3 c p2  vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMPD y  d p3  vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* parallel pull-down, 1.2 um so a 100 ps XOR pulse pulls y past half
+XMNA y a vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNB y b vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNC y c vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMND y d vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends holding_block_nor4
 
 .subckt holding_block_nand4 a b c d y vdd vss
 * parallel pull-up
-XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPD y d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* stacked pull-down
-XMNA y  a n1  vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNB n1 b n2  vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNC n2 c n3  vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMND n3 d vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPA y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPB y b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPC y c vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPD y d vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* stacked pull-down, weak for the same reason
+XMNA y  a n1  vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNB n1 b n2  vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNC n2 c n3  vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMND n3 d vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 .ends holding_block_nand4
 
 .subckt holding_block bl10 bl11 bl12 bl13 bl14 bl15 bl16 bl17
@@ -83,7 +86,7 @@ XO13 xt6 xc6 xt7 xc7 agree3 vdd vss holding_block_nor4
 XO20 agree0 agree1 agree2 agree3 differ vdd vss holding_block_nand4
 
 * gated by the alarm window
-XGA differ awin alarmn vdd vss gate_nand2
+XGA differ awin alarmn vdd vss gate_nand2 wn=1.0u wp=0.6u
 
 * ----------------------------------------------------------------------------
 * Delay chain
@@ -126,7 +129,9 @@ XH3 holdn hold vdd vss gate_inv wn=0.6u wp=1.2u
 * latch keeps at full swing even after a short alarm, and is registered at
 * the next rising edge, so the core sees it for one whole cycle. The set
 * latch is cleared by a pulse from two to four slow stages after that
-* edge, past the register's hold time and before the alarm window opens.
+* edge, past the register's hold time. The alarm window is open by then,
+* but a hold raised during the pulse lasts a delay, so it sets the latch
+* once the pulse ends.
 
 * clear pulse
 XK1 clk k1 vdd vss gate_dly

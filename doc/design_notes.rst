@@ -157,3 +157,112 @@ four times the charge, and at slow four of them, at onset 1.1 ns just before
 wen rises, keep the lines apart for only 150 ps to 190 ps. The comparator path
 filters that pulse, so the alarm is missed although the write is correct.
 A more sensitive comparator that still stays quiet in normal writes is open.
+
+2 Write path and strikes
+========================
+
+The write path is judged on a one-bit slice by three testbenches, all typed
+by scripts/make_write_strike.py. write_strike strikes every node of the
+copy-1 write driver (data inverter and four predriver outputs) and both copy-1
+bit lines. write_strike_copy strikes the four storage nodes and the output of
+the copy-1 data latch, keeps strikes of four times the charge on both copy
+outputs as extra cases, and holds copy 1 wrong for a whole write, which is
+followed by a write and a read-back of another word. write_quiet repeats
+unstruck writes and runs with ten seeded-mismatch samples at every corner.
+Every strike is the specified 100 uA, 200 ps double-exponential pulse, with
+onsets from 0.5 ns to 3.8 ns after the clock edge in 0.3 ns steps. A node is
+pushed away from the level it holds while the drivers are on. The other
+polarity pushes a latch node, the copy output or the data inverter further
+into its rail, and pushes a predriver output or a bit line toward the data
+being written, so it is not run.
+
+2.1 Alarm window on the slow chain
+----------------------------------
+
+awin opened four slow stages after the edge, while wen comes from fast gates,
+so a strike early in the write saw no window. awin is now ckr and w and
+(wen or not aclose). It opens two fast gates after ckr, stays open while hold
+keeps wen on, and closes at the falling edge at the latest. Reads never open
+it. The table below gives its edges from the write_strike runs (unstruck
+writes, schematic).
+
+========== ================================ ===================================
+corner     awin opens before wen (ps)       awin closes after the word line (ns)
+========== ================================ ===================================
+typ        421                              0.92
+slow       684                              0.90
+sf         518                              0.86
+========== ================================ ===================================
+
+2.2 Comparator that passed a mid-rail line
+------------------------------------------
+
+The transmission-gate XOR passed the raw line of one pair to its output. A
+strike on a predriver at the rise of wen left one line of pair 1 about 100 ps
+behind pair 2 at typ, and the XOR output reached only 0.70 V, so the NOR fell
+to 1.0 V and no alarm rose. At slow a line struck before wen floated to
+0.15 V while the other pair's line sat at 0.64 V, and the XOR passed 0.42 V.
+The XOR now switches restored levels (two inverters on each input, a
+multiplexer of bn and br), so its output swings fully. The NOR's pull-downs
+are 1.2 um against a 0.4 um pull-up stack and the NAND's pull-ups 1.2 um
+against a 0.4 um pull-down stack, so a disagreement propagates fast and the
+gates recover slowly, which stretches a short pulse. The same skew passes
+the same two inverters on both sides, so lines that fall together only give
+a glitch as long as their skew.
+
+The rejection was sized from the skew that write_quiet measures with seeded
+mismatch and from a run of the holding block alone with ideal line
+waveforms (one pair's line falling late, or sagging for 150 ps with the
+other pair's line at the rail). The table below lists the least lag and the
+deepest sag that raised hold there.
+
+========== =================== ==================== ==============================
+corner     hold at a lag of    hold at a sag to     seeded-mismatch skew (ps)
+========== =================== ==================== ==============================
+typ        100 ps              0.45 vdd             SKEW_TYP
+slow       none up to 150 ps   none down to 0.4 vdd SKEW_SLOW
+fast       60 ps               0.50 vdd             SKEW_FAST
+========== =================== ==================== ==============================
+
+At slow and sf the input inverters only switch once a line is below about
+0.3 V, because both devices sit near threshold at 1.08 V and -40 C, so a line
+that sags to mid-rail is not seen (section 2.4).
+
+2.3 Pull-up predriver widened and reverted
+------------------------------------------
+
+The NAND predrivers of the output PMOS were widened from 0.6 um to 1.6 um to
+keep a struck pull-up gate low. wen then rose 0.27 ns after the word line at
+slow instead of 0.16 ns, the flip ratio at slow went from 1.08 to 1.35, and
+three strikes at onset 1.7 ns went unflagged instead of four at 1.4 ns and
+1.7 ns. The change was reverted.
+
+2.4 Open items
+--------------
+
+With the drivers as built, the strikes below are missed at slow and sf (the
+pull-up gate struck while it drives its line high). The line sags to about
+0.53 V, just past half of 1.08 V, for about 150 ps, and every such write is
+still correct. Typ has no missed alarm.
+
+========== ============================= ================= ==================
+corner     struck node, write            onset (ns)        lines apart (V)
+========== ============================= ================= ==================
+slow       pu 0-to-1, pub 1-to-0         1.4, 1.7          0.548 to 0.575
+sf         pu 0-to-1, pub 1-to-0         1.1               0.549, 0.555
+========== ============================= ================= ==================
+
+The cell flips, all four nodes past half, 0.71 ns after the word line at slow
+against half of Twl, 0.66 ns. wen rises 0.16 ns after the word line there, so
+the drivers start late. The flip time is 0.52 ns at sf (ratio 0.90) and
+0.41 ns at typ (ratio 0.72).
+
+2.5 Hold cut from the word line
+-------------------------------
+
+With hold cut from wl_en and wen (tests/faults/cut_hold.patch), the
+write_strike run at slow still wrote every word correctly. One copy's pair
+alone cannot upset the write, because the other pair still drives two nodes
+of the DICE cell. The bench therefore counts struck writes in which the word
+line is low while hold is high for more than half of Twl in total, which
+hold must prevent, and the fault is aimed at that row (strike_stretch).

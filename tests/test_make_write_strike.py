@@ -55,21 +55,43 @@ def test_onsets_reject_bad_range(first, last, step):
         strike.onsets(first, last, step)
 
 
-def test_plan_alternates_data_and_counts_cases():
-    cycles = strike.plan([0.5, 0.55, 0.6])
+STRUCK_PARTS = [part for part in strike.TARGETS if strike.TARGETS[part]]
+
+
+@pytest.mark.parametrize("part", STRUCK_PARTS)
+def test_plan_alternates_data_and_counts_cases(part):
+    cycles = strike.plan(part, [0.5, 0.55, 0.6, 0.65, 0.7, 0.75])
     struck = [cycle for cycle in cycles if cycle["kind"] == "struck"]
-    strides = [target[4] for target in strike.TARGETS]
-    assert len(struck) == 2 * sum(len(range(0, 3, stride)) for stride in strides)
-    assert sorted(strides) == [1, 1, 1, 1, 2, 2]
+    strides = [target[4] for target in strike.TARGETS[part]]
+    assert len(struck) == 2 * sum(len(range(0, 6, stride)) for stride in strides)
     writes = [cycle["din"] for cycle in cycles if cycle["we"] and cycle["addr"] == strike.STRUCK_WORD
               and cycle["kind"] in ("quiet", "struck")]
     assert all(first != second for first, second in zip(writes[1:], writes[2:]))
     assert writes[-1] == 0 and struck[0]["din"] == 1
 
 
-def test_deck_strike_polarity_and_totals():
-    text = strike.deck([1.0], 0.05)
-    cycles = strike.plan([1.0])
+def test_one_copy_path_is_struck_node_by_node():
+    nodes = {target[1] for part in STRUCK_PARTS for target in strike.TARGETS[part] if target[3] == 1}
+    latch = {f"xctl.xc1_0.x{number}" for number in range(1, 5)}
+    driver = {f"xwd1.{node}" for node in ("db", "pu", "pd", "pub", "pdb")}
+    assert latch | driver | {"d10", "bl10", "blb10"} <= nodes
+    assert not any(node.startswith(("xwd2", "xctl.xc2")) or node in ("bl20", "blb20") for node in nodes)
+
+
+def test_struck_polarity_opposes_the_driven_level():
+    # level of each node while the drivers are on in a write of 1
+    driven = {"xwd1.db": 0, "xwd1.pu": 0, "xwd1.pd": 0, "xwd1.pub": 1, "xwd1.pdb": 1,
+              "bl10": 1, "blb10": 0, "d10": 1, "d20": 1,
+              "xctl.xc1_0.x1": 1, "xctl.xc1_0.x2": 0, "xctl.xc1_0.x3": 1, "xctl.xc1_0.x4": 0}
+    for part in STRUCK_PARTS:
+        for name, node, level_of_one, strength, stride in strike.TARGETS[part]:
+            assert level_of_one == driven[node], name
+
+
+@pytest.mark.parametrize("part", STRUCK_PARTS)
+def test_deck_strike_polarity_and_totals(part):
+    text = strike.deck(part, [1.0], 0.05)
+    cycles = strike.plan(part, [1.0])
     for index, cycle in enumerate(cycles):
         if cycle["kind"] != "struck":
             continue
@@ -82,17 +104,50 @@ def test_deck_strike_polarity_and_totals():
     spec = len([c for c in cycles if c["kind"] == "struck" and c["target"][3] == 1])
     assert re.search(rf"^\.meas tran write_errors param='{spec} -right", text, re.M)
     assert len(re.findall(r"^\.meas tran missed\d+ ", text, re.M)) == len([c for c in cycles if c["kind"] == "struck"])
+    disagreements = re.search(r"^\.meas tran disagreements param='0(.*?)'$", text, re.M | re.S).group(1)
+    strong = [index for index, c in enumerate(cycles) if c["kind"] == "struck" and c["target"][3] > 1]
+    assert not any(f"apart{index}>" in disagreements for index in strong)
 
 
 def test_deck_strong_strikes_are_stronger():
-    text = strike.deck([1.0], 0.05)
+    text = strike.deck("write_strike_copy", [1.0], 0.05)
     amplitudes = {float(value) for value in re.findall(r"exp\(0 (\S+) ", text)}
     assert len(amplitudes) == 2
     assert max(amplitudes) == pytest.approx(strike.STRONG * min(amplitudes), rel=1e-3)
 
 
-def test_committed_deck_is_current():
-    committed = Path(__file__).resolve().parent.parent / "benches" / "write_strike.sp"
-    expected = strike.deck(strike.onsets(strike.ONSET_FIRST, strike.ONSET_LAST, strike.ONSET_STEP),
+def test_alarm_pin_is_read_before_the_second_edge():
+    text = strike.deck("write_strike", [1.0], 0.05)
+    cycles = strike.plan("write_strike", [1.0])
+    for index, cycle in enumerate(cycles):
+        if cycle["kind"] == "struck":
+            at = float(re.search(rf"^\.meas tran pin{index} FIND v\(alarm\) AT=([\d.]+)n", text, re.M).group(1))
+            assert strike.edge(index + 1) < at < strike.edge(index + 2)
+    assert strike.edge(len(cycles)) + 0.5 > max(strike.edge(index + 2) for index, c in enumerate(cycles)
+                                                 if c["kind"] == "struck")
+
+
+def test_held_write_is_followed_by_another_word_written_and_read():
+    cycles = strike.plan("write_strike_copy", [1.0])
+    held = next(index for index, cycle in enumerate(cycles) if cycle["kind"] == "held")
+    after, read = cycles[held + 1], cycles[held + 2]
+    assert after["we"] == 1 and after["addr"] == strike.OTHER_WORD
+    assert after["din"] != cycles[held]["din"]
+    assert read["we"] == 0 and read["addr"] == strike.OTHER_WORD
+    text = strike.deck("write_strike_copy", [1.0], 0.05)
+    assert re.search(r"^\.meas tran held_copy_errors param='8-", text, re.M)
+
+
+def test_quiet_deck_has_no_strike_and_prints_skew():
+    text = strike.deck("write_quiet", [1.0], 0.05)
+    assert not re.search(r"^IS", text, re.M) and "IHELD" not in text
+    assert re.search(r"^\.meas tran false_alarms ", text, re.M)
+    assert re.search(r"^\.meas tran skew_ps ", text, re.M)
+
+
+@pytest.mark.parametrize("part", sorted(strike.TARGETS))
+def test_committed_deck_is_current(part):
+    committed = Path(__file__).resolve().parent.parent / "benches" / f"{part}.sp"
+    expected = strike.deck(part, strike.onsets(strike.ONSET_FIRST, strike.ONSET_LAST, strike.ONSET_STEP),
                            strike.ONSET_STEP)
     assert committed.read_text() == expected
