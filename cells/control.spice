@@ -79,8 +79,6 @@ XP5 p4  p5 vdd vss gate_dly
 XP6 p5  p6 vdd vss gate_dly
 XP7 p6  p7 vdd vss gate_dly
 XP8 p7  dl vdd vss gate_inv wn=0.3u wp=0.6u
-XP9 dl dln vdd vss gate_inv wn=0.3u wp=0.6u
-XP10 dln dl2 vdd vss gate_inv wn=0.3u wp=0.6u
 
 * alarm-window close, about 0.8 ns after the pulse
 XQ1 dl q1 vdd vss gate_dly
@@ -94,16 +92,46 @@ XQ8 q7 aclose vdd vss gate_dly
 XQ9 aclose aclosen vdd vss gate_inv wn=0.3u wp=0.6u
 
 * ----------------------------------------------------------------------------
+* Sense timing
+* ----------------------------------------------------------------------------
+* A copy of the wl_en gate at quarter size with its wire load. The
+* sense-enable gates after it match the row gate, the word-line driver and
+* the time for the split to grow. st never rises in a write.
+XT1 ckr wn_ vdd rt1 vdd vss gate_nand3
+XT2 rt1 st  vdd vss gate_inv wn=0.2u wp=0.4u
+XTW st  vss cparasitic c=2f
+
+* equaliser release and sense enable of a calibration read
+XE1 st    e1    vdd vss gate_dly
+XE2 e1    e2    vdd vss gate_dly
+XE3 e2    e3    vdd vss gate_dly
+XE4 e3    eoff  vdd vss gate_dly
+XE5 eoff  eoffn vdd vss gate_inv wn=0.3u wp=0.6u
+XE6 eoffn sc    vdd vss gate_inv wn=0.3u wp=0.6u
+
+* ----------------------------------------------------------------------------
 * Word line and write enable
 * ----------------------------------------------------------------------------
-* A calibration read keeps the word line closed. An open cell discharges a
-* pair by several hundred mV within the pulse, more than the PMOS equaliser
-* can hold together, so the amplifiers would not see equal inputs.
+* A write closes after Twl and a read once sense enable has risen. hold
+* keeps the line open in a write.
+XGR w cal r vdd vss gate_nor2 wn=0.3u wp=1.0u
+XK1 w dl kw vdd vss gate_nand2
+XK2 r sae kr vdd vss gate_nand2
+XK3 kw kr close vdd vss gate_nand2
 
-* wl_en = ckr and not cal and (pulse or hold)
+* A calibration read holds the precharge on until 11 gates after st and
+* closes word 0 a gate pair after st. The discharge between the two lasts
+* about as long as a read's before sense enable, and both lines fall
+* together as far as a read's common mode. A word-line pulse that short
+* would not pass the row decoder, so the precharge sets its start.
+XKD1 st  skb vdd vss gate_inv wn=0.3u wp=0.6u
+XKD2 skb sk  vdd vss gate_inv wn=0.3u wp=0.6u
+XKC  sk  cal kc vdd vss gate_nand2
+
+* wl_en = ckr and (hold or not close) and not past a calibration's close
 XH1 hold holdn vdd vss gate_inv wn=0.3u wp=0.6u
-XH2 dl holdn wlkeep vdd vss gate_nand2
-XH3 ckr wlkeep caln wlenn vdd vss gate_nand3
+XH2 close holdn wlkeep vdd vss gate_nand2
+XH3 ckr wlkeep kc wlenn vdd vss gate_nand3
 XH4 wlenn wl_en vdd vss gate_inv wn=0.8u wp=1.6u
 
 * wen drives 16 drivers
@@ -113,26 +141,38 @@ XW2 wenn wen vdd vss gate_inv wn=1.0u wp=2.0u
 * ----------------------------------------------------------------------------
 * Precharge and equalise
 * ----------------------------------------------------------------------------
-* Both off through the high phase. In calibration the equaliser stays on
-* for the length of a word-line pulse and opens before sense enable.
-XPR1 ckr prn vdd vss gate_inv wn=0.5u wp=1.0u
+* Both off through the high phase of a read. In calibration the precharge
+* stays on until 11 gates after st, and the equaliser until four slow
+* stages after st, when it opens ahead of sense enable.
+* Standard gates, so that the release tracks the word-line path.
+XPD1  st   pd1  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD2  pd1  pd2  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD3  pd2  pd3  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD4  pd3  pd4  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD5  pd4  pd5  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD6  pd5  pd6  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD7  pd6  pd7  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD8  pd7  pd8  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD9  pd8  pd9  vdd vss gate_inv wn=0.3u wp=0.6u
+XPD10 pd9  pd10 vdd vss gate_inv wn=0.3u wp=0.6u
+XPD11 pd10 pd11 vdd vss gate_inv wn=0.3u wp=0.6u
+XPS2  cal  pd11 pk vdd vss gate_nand2
+XPR1 ckr pk prn vdd vss gate_nand2 wn=1.0u wp=1.0u
 XPR2 prn pre_n vdd vss gate_inv wn=1.5u wp=3.0u
-XEQ1 cal dln eqc vdd vss gate_nand2
+XEQ1 cal eoffn eqc vdd vss gate_nand2
 XEQ2 ckr eqc eqn_n vdd vss gate_nand2
 XEQ3 eqn_n eq_n vdd vss gate_inv wn=1.0u wp=2.0u
 
 * ----------------------------------------------------------------------------
 * Sense enable
 * ----------------------------------------------------------------------------
-* A read senses at the chain's fourth stage, a calibration read two gate
-* delays after the equaliser opens. Writes never sense.
-XS1 caln p4 sr vdd vss gate_nand2
-XS2 cal dl2 sc vdd vss gate_nand2
-XS3 sr sc sgo vdd vss gate_nand2
-XS4 ckr sgo wn_ saen vdd vss gate_nand3
-XS5 saen sa1 vdd vss gate_inv wn=0.6u wp=1.2u
-XS6 sa1 sa2 vdd vss gate_inv wn=1.2u wp=2.4u
-XS7 sa2 sae vdd vss gate_inv wn=3.0u wp=6.0u
+* A read senses at st, a calibration read once the equaliser has opened.
+* Writes never sense. sae drives the local buffer of each sense pair.
+XS1 caln st sr vdd vss gate_nand2
+XS2 cal sc sc2 vdd vss gate_nand2
+XS3 sr sc2 sgo vdd vss gate_nand2 wn=0.6u wp=0.9u
+XS4 sgo saen vdd vss gate_inv wn=0.5u wp=1.0u
+XS5 saen sae vdd vss gate_inv wn=1.5u wp=3.0u
 
 * ----------------------------------------------------------------------------
 * Alarm window

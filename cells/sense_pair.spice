@@ -10,14 +10,14 @@
 * An NMOS capacitor with its gate on a latch node and its source and drain on
 * a control node. The channel forms while the control is low and the latch
 * node is high, so a low control switches the unit in. The width sets a
-* step of about 2.2 mV at slow and sf, where the step is least.
+* step of about 2.3 mV at slow and sf, where the step is least.
 .subckt sense_pair_unit g c vss
-XMC c g c vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMC c g c vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 .ends sense_pair_unit
 
 * half the unit's width, for rounding during the search
 .subckt sense_pair_half g c vss
-XMC c g c vss sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMC c g c vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 .ends sense_pair_half
 
 * ----------------------------------------------------------------------------
@@ -27,29 +27,25 @@ XMC c g c vss sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
 * oa (trim_p) delays that side and moves the decision toward dec = 0.
 .subckt sense_pair_amp sae bl blb trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 half_p half_n dec vdd vss
 
-* tail, moderate to hold the input overdrive down
+* tail
 XMT  tail sae vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* input pair, area for matching
-XMIA da   bl  tail vss sg13_lv_nmos w=8u   l=0.4u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-XMIB db   blb tail vss sg13_lv_nmos w=8u   l=0.4u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* input pair, about half the old gate area for less kickback into the
+* floating lines; the trim covers its offset
+XMIA da   bl  tail vss sg13_lv_nmos w=6u   l=0.3u  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+XMIB db   blb tail vss sg13_lv_nmos w=6u   l=0.3u  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 
-* latch nmos, area for matching
-* Its threshold mismatch reaches the input almost one to one, since the input
-* pair leaves saturation early at a common mode near vdd.
-XMNA oa   ob  da   vss sg13_lv_nmos w=10u  l=0.3u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
-XMNB ob   oa  db   vss sg13_lv_nmos w=10u  l=0.3u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+* latch, short for regeneration
+XMNA oa   ob  da   vss sg13_lv_nmos w=8u   l=0.2u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+XMNB ob   oa  db   vss sg13_lv_nmos w=8u   l=0.2u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+XMPA oa   ob  vdd  vdd sg13_lv_pmos w=3u   l=0.2u  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XMPB ob   oa  vdd  vdd sg13_lv_pmos w=3u   l=0.2u  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 
-* latch pmos, longer for matching
-XMPA oa   ob  vdd  vdd sg13_lv_pmos w=4u   l=0.3u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMPB ob   oa  vdd  vdd sg13_lv_pmos w=4u   l=0.3u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-
-* reset and equaliser, wide enough that no decision leaves an imbalance
+* reset, complete within 1 ns at slow so that no decision leaves a memory
 XMRA oa   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XMRB ob   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMRC da   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMRD db   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMEQ oa   sae ob   vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMRC da   sae vdd  vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMRD db   sae vdd  vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 
 * trim controls, minimum, static
 XIP0 trim_p0 cp0 vdd vss gate_inv wn=0.15u wp=0.3u
@@ -101,21 +97,20 @@ XCNH  ob cnh vss sense_pair_half
 
 * latch node buffers
 * A NAND input straight on oa or ob loads it by the latch's state and shifts
-* the next decision by about a millivolt. Both nodes dip together to about
-* 0.62 V before they part at a 100 mV split, so the first inverter switches
-* near 0.5 V and never fires on both sides in a read.
-XBA1 oa sa  vdd vss gate_inv wn=1u wp=0.3u
-XBA2 sa san vdd vss gate_inv wn=1u wp=0.6u
-XBB1 ob sb  vdd vss gate_inv wn=1u wp=0.3u
-XBB2 sb sbn vdd vss gate_inv wn=1u wp=0.6u
+* the next decision. The buffers switch low, near 0.45 V, so a node that
+* dips with its partner early in a decision never sets the latch.
+XBA1 oa sa  vdd vss gate_inv wn=0.5u wp=0.15u
+XBA2 sa san vdd vss gate_inv wn=0.5u wp=0.3u
+XBB1 ob sb  vdd vss gate_inv wn=0.5u wp=0.15u
+XBB2 sb sbn vdd vss gate_inv wn=0.5u wp=0.3u
 
 * NAND SR latch, holds dec through reset, drives the C-element
 XLA san decb dec  vdd vss gate_nand2 wn=0.8u wp=1.2u
 XLB sbn dec  decb vdd vss gate_nand2 wn=0.8u wp=1.2u
 
 * wire loads
-XCWA oa vss cparasitic c=2f
-XCWB ob vss cparasitic c=2f
+XCWA oa vss cparasitic c=1f
+XCWB ob vss cparasitic c=1f
 
 .ends sense_pair_amp
 
@@ -123,7 +118,12 @@ XCWB ob vss cparasitic c=2f
 * Pair of one bit
 * ----------------------------------------------------------------------------
 .subckt sense_pair sae bl1 blb1 bl2 blb2 trim_p10 trim_p11 trim_p12 trim_p13 trim_n10 trim_n11 trim_n12 trim_n13 half_p1 half_n1 trim_p20 trim_p21 trim_p22 trim_p23 trim_n20 trim_n21 trim_n22 trim_n23 half_p2 half_n2 dec1 dec2 vdd vss
-XA1 sae bl1 blb1 trim_p10 trim_p11 trim_p12 trim_p13 trim_n10 trim_n11 trim_n12 trim_n13 half_p1 half_n1 dec1 vdd vss sense_pair_amp
-XA2 sae bl2 blb2 trim_p20 trim_p21 trim_p22 trim_p23 trim_n20 trim_n21 trim_n22 trim_n23 half_p2 half_n2 dec2 vdd vss sense_pair_amp
-XCW1 sae vss cparasitic c=3f
+
+* local sense-enable buffer, a sharp edge at both tails
+XSB1 sae  saeb vdd vss gate_inv wn=0.5u wp=1.0u
+XSB2 saeb sael vdd vss gate_inv wn=2u   wp=4u
+XCW1 sael vss cparasitic c=2f
+
+XA1 sael bl1 blb1 trim_p10 trim_p11 trim_p12 trim_p13 trim_n10 trim_n11 trim_n12 trim_n13 half_p1 half_n1 dec1 vdd vss sense_pair_amp
+XA2 sael bl2 blb2 trim_p20 trim_p21 trim_p22 trim_p23 trim_n20 trim_n21 trim_n22 trim_n23 half_p2 half_n2 dec2 vdd vss sense_pair_amp
 .ends sense_pair

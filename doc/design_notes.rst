@@ -157,3 +157,126 @@ four times the charge, and at slow four of them, at onset 1.1 ns just before
 wen rises, keep the lines apart for only 150 ps to 190 ps. The comparator path
 filters that pulse, so the alarm is missed although the write is correct.
 A more sensitive comparator that still stays quiet in normal writes is open.
+
+2 Read path at the small split
+==============================
+
+Sense enable has its own timing path. A copy of the wl_en gate at quarter
+size, with its share of wire load, gives st at each rising edge of ckr in a
+read or a calibration read, never in a write. Four gates in the control block
+and a two-inverter buffer inside each sense pair then place the local sense
+enable (sael) where the split has grown to about 100 mV to 150 mV at slow.
+The read's word line closes once sae has risen, and a write keeps Twl and its
+stretch by hold. Each amplifier has a smaller input pair, a short latch and
+lighter latch nodes, and its tail and reset devices are driven by the pair's
+own buffer.
+
+A calibration read keeps the equaliser on, holds the precharge on until 11
+gates after st, and closes word 0 through the same path one gate pair after
+st. Between the precharge release and the word-line close, the one open cell
+discharges both lines of each pair together through the equaliser, so the
+pair reaches about the common mode that a read has at sense enable. The
+equaliser opens four slow stages after st, and the calibration sense enable
+follows it.
+
+2.1 Sense point over corners
+----------------------------
+
+The table below gives the sense point on a one-column read slice (word 0 and
+word 15 of one column with their real line loads, the control block, the row
+decoder, one sense pair and its C-element, no mismatch). Times are from the
+clock edge at the pin.
+
+FIGURES_TABLE
+
+2.2 Least split at sense enable
+-------------------------------
+
+The least split that a read must have at sense enable is the sum of the
+input-referred errors that the trim does not remove, divided by the weakest
+cell's share of the nominal read current. The terms are listed below.
+
+================================================  ========  ==============================
+term                                              value     source
+================================================  ========  ==============================
+residual offset after trim, kickback included     4.0 mV    residual_offset limit
+noise, 7 sigma of about 1.0 mV                    7.0 mV    estimate, no .noise run yet
+drift of the trim's effect after calibration      6.0 mV    20% of a 30 mV correction
+common mode of calibration against a read         2.3 mV    20 mV of difference (below)
+sum                                               19.3 mV
+weakest cell, 6 sigma of 5% read current          0.70      access and pull-down mismatch
+least split                                       28 mV     19.3 mV / 0.70, rounded up
+================================================  ========  ==============================
+
+The trim's effect follows the input pair's overdrive. Between slow and fast
+it changes by 1.7 to 2 times, so over temperature at one process about 20%
+of the correction is assumed to move after calibration. The effect changed
+by a ratio of 2.25 over 0.33 V of common mode in the first landing's sense
+pair, about 4 a volt, so 20 mV of common-mode difference moves a 30 mV
+correction by 2.3 mV. The cell's access device (0.3 um by 0.13 um) and
+pull-down (0.45 um by 0.13 um) have threshold sigmas of 20 mV and 16 mV from
+the kit's mismatch model, which at an overdrive of about 0.55 V at slow and
+-40 C gives about 5% read current a sigma.
+
+The project row least_split holds access.min_split_mv at slow to at least
+28 mV at -40 C and 85 C. The row least_split_cold holds it to at most 150 mV
+at -40 C, so that sense enable stays near the split that the calibration
+read reproduces, and read_common_mode holds the common-mode drop at sense
+enable to at most 80 mV.
+
+2.3 Failures met
+----------------
+
+Sense enable 0.9 ns after the word line
+   The first timing path copied the wl_en gate, the row gate and the
+   word-line driver and added two slow stages. Behind the old six-gate sense
+   enable logic, sael rose 0.93 ns after the word line at slow, at a split of
+   1.06 V. Each gate costs about 95 ps at slow, so the copy was cut to the
+   wl_en gate, the logic to four gates, and the slow stages were removed.
+
+Sense point sensitive to the load on st
+   With st at quarter size, 1 fF on st moves sense enable by about 25 ps and
+   the split at slow by about 40 mV. Adding the calibration gates to st moved
+   the split from 132 mV to 166 mV, and the wire load on st was cut from 3 fF
+   to 2 fF to bring it back. The split at slow must be checked after any
+   change on st.
+
+Calibration pulse filtered by the row decoder
+   Ending a calibration read's word line at st, through the wl_en gate, left
+   a pulse of about two gate delays at wl_en. At slow it never reached the
+   word line, while one gate delay more opened word 0 for 340 ps and dropped
+   the common mode by 110 mV against a read's 51 mV. The calibration read
+   therefore holds the precharge on while word 0 opens, and the discharge
+   lasts from the precharge release to the word-line close. Both are single
+   edges, so neither is filtered.
+
+Precharge release that did not track
+   A slow stage loaded with 17 fF released the precharge at slow in time
+   (common mode 16.5 mV against a read's 2.6 mV), but at fast it released
+   after the word line had closed, so the pair rose above the supply (-40 mV
+   against 7 mV). The release now comes from a chain of standard inverters,
+   which tracks the gates of the word-line path.
+
+Lines above the supply at sense enable
+   The precharge and equaliser gates rise at the start of a read and couple
+   about 50 mV into the floating lines, so at slow the read's common mode at
+   sense enable is only about 12 mV to 35 mV below the supply. The read
+   slice of the trim bench measures it with this coupling included.
+
+Offset of the first small amplifier
+   An input pair of 2 um by 0.2 um and latch devices of 1.5 um and 1 um by
+   0.13 um gave a trim step of 5 mV, and at slow one amplifier's offset of
+   about 75 mV was beyond the trim. The kit's threshold mismatch of 3.9 mV um
+   for NMOS makes such devices several times worse than the 7 mV sigma that
+   the trim can cover. With a 4 um by 0.3 um input pair and 6 um and 2 um by
+   0.2 um latch devices, two samples at slow gave offsets of 7 mV to 24 mV
+   with a step of 2.4 mV to 2.8 mV. The input pair is now 6 um by 0.3 um
+   (about half the first landing's gate area), the latch 8 um and 3 um by
+   0.2 um, and the trim unit 0.36 um.
+
+Unresolved decisions in the offset measurement
+   With the lighter latch, inputs within a fraction of a millivolt of the
+   flip point at full-scale trim were still resolving 2.3 ns after sense
+   enable at slow, and the bench stopped on a half level. The bench now
+   evaluates for 3.5 ns and samples at 3.3 ns. A read never senses near the
+   flip point, since its split is over 25 times the residual.

@@ -208,14 +208,47 @@ def access_accesses():
     return writes + reads
 
 
+def pair_lines(bit):
+    """The two bit-line pairs of a bit, as regfile nodes."""
+    return [(f"xrf.bl1{bit}", f"xrf.blb1{bit}"), (f"xrf.bl2{bit}", f"xrf.blb2{bit}")]
+
+
+def sense_point_measures(cycles):
+    """Control lines: min_split_mv, the least split of any pair where its sense
+    pair's local enable rises, and cm_drop_mv, the largest drop of a pair's
+    common mode below the supply there, over the given read cycles."""
+    lines, splits, drops = ["", "* bit lines where each local sense enable rises"], [], []
+    for cycle in cycles:
+        start = edge(cycle)
+        for bit in range(BITS):
+            when = f"when v(xrf.xsp{bit}.sael)=$&half rise=1 td={start:.4g}n"
+            for copy, (line, complement) in enumerate(pair_lines(bit), 1):
+                name = f"{cycle}_{bit}_{copy}"
+                lines.append(f"meas tran line_{name} find v({line}) {when}")
+                lines.append(f"meas tran comp_{name} find v({complement}) {when}")
+                lines.append(f"let split_{name} = abs(line_{name} - comp_{name})")
+                lines.append(f"let drop_{name} = vdd_level - (line_{name} + comp_{name}) / 2")
+                splits.append(f"split_{name}")
+                drops.append(f"drop_{name}")
+    lines.append("let least = " + splits[0])
+    lines += [f"let least = ({name} lt least) * {name} + ({name} ge least) * least" for name in splits[1:]]
+    lines.append("let deepest = " + drops[0])
+    lines += [f"let deepest = ({name} gt deepest) * {name} + ({name} le deepest) * deepest" for name in drops[1:]]
+    lines += ["let min_split_mv = least * 1e3", "let cm_drop_mv = deepest * 1e3",
+              "echo min_split_mv = $&min_split_mv", "echo cm_drop_mv = $&cm_drop_mv"]
+    return lines
+
+
 def access():
     accesses = access_accesses()
     stim, stop, release = stimulus(accesses, calibrate=False)
     lines = ["Register-file macro: read access from the clock pin"]
     lines += header("access.sp", "Read access, every bit rising and falling")
-    lines += ["* Trims stay at zero: the split at sense enable is far above any offset."]
+    lines += ["* Trims stay at zero. Every pair's split and common mode at sense enable",
+              "* are printed, so that the split can be held against the offset it must beat."]
     lines += stim + [""] + instances(calibrate=False) + ["", f".tran {STEP:g}n {stop:.4g}n", ""]
-    lines += control_start(["clk", "supply"] + bus("dout", BITS)) + read_back(accesses, release, calibrate=False)
+    sensed = [f"xrf.xsp{bit}.sael" for bit in range(BITS)] + [node for bit in range(BITS) for pair in pair_lines(bit) for node in pair]
+    lines += control_start(["clk", "supply"] + bus("dout", BITS) + sensed) + read_back(accesses, release, calibrate=False)
     # The first read only sets dout; the three after it toggle every bit.
     first_toggle = first_access(calibrate=False) + 3
     names = []
@@ -228,7 +261,10 @@ def access():
                          f"targ v(dout{bit}) val=$&half cross=1 td={start:.4g}n")
     lines.append("let worst = " + names[0])
     lines += [f"let worst = ({name} gt worst) * {name} + ({name} le worst) * worst" for name in names[1:]]
-    lines += ["let access_ns = worst * 1e9", "echo access_ns = $&access_ns", "rusage", "quit", ".endc", ".end", ""]
+    lines += ["let access_ns = worst * 1e9", "echo access_ns = $&access_ns"]
+    reads = [first_access(calibrate=False) + index for index, (write, _, _) in enumerate(accesses) if not write]
+    lines += sense_point_measures(reads)
+    lines += ["rusage", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -10,12 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# Common modes below vdd. A calibration read keeps the word line closed, so
-# the search runs at the precharge level. A read senses with one line near
-# vdd and the other discharged by the cell, so its common mode is lower; the
-# value is an estimate until the macro bench prints it.
-CALIBRATION_CM_DROP = 0.0
-READ_CM_DROP = 0.3
+from make_array import BIT_LINE_WIRE
 
 LANES = 2
 BITS = 4
@@ -26,17 +21,36 @@ VOTES = 3
 # Bench timing and loads
 # ----------------------------------------------------------------------------
 START = 0.5e-9          # first sense enable
-PERIOD = 4.0e-9         # one decision
-SAE_HIGH = 2.5e-9       # evaluate, then reset for the rest of the period
-SAMPLE = 2.3e-9         # dec sampled this long after sense enable rises
-CHANGE = 2.9e-9         # inputs and codes move this long after sense enable rises
+PERIOD = 6.0e-9         # one decision
+SAE_HIGH = 3.5e-9       # evaluate, then reset for the rest of the period
+SAMPLE = 3.3e-9         # dec sampled this long after sense enable rises
+CHANGE = 3.9e-9         # inputs and codes move this long after sense enable rises
+ISOLATE = 0.3e-9        # the lines float this long before sense enable rises
+RECONNECT = 3.7e-9      # and are driven again this long after it
 EDGE = 80e-12
 LINE_RESISTANCE = 2e3
-LINE_CAPACITANCE = "25f"
 DEC_LOAD = "5f"
 DOUT_LOAD = "20f"
 CODE_RESISTANCE = 1e3
 MAX_STEP = "250p"
+WORDS = 16
+
+# ----------------------------------------------------------------------------
+# Read slice
+# ----------------------------------------------------------------------------
+# One column of the macro: word 0 is written with a 1 and read back, and the
+# pair's common mode is taken where each sense pair's local enable crosses
+# half the supply.
+SLICE_PERIOD = 10e-9
+SLICE_HIGH = 5e-9
+SLICE_RAMP = 5e-9
+SLICE_FIRST_EDGE = 11e-9
+SLICE_RELEASE = 8e-9
+SLICE_SOURCE = 200
+SLICE_STEP = "100p"
+WORD_LINE_LOAD = "19f"  # wire and the other seven cells of a word
+SAE_LOAD = "14f"        # wire and the other seven sense pairs
+LEAST_SPLIT = 0.02      # a read with less split than this did not read
 
 # ----------------------------------------------------------------------------
 # Offset measurement
@@ -171,13 +185,24 @@ def lane_figures(flips):
     }
 
 
+LSB_MIDDLE = 2.0   # mV, middle of the trim_lsb window
+FIGURES = ("offset_mv", "residual_mv", "lsb_mv", "range_mv")
+
+
 def worst(first, second):
-    """The worse amplifier's figures. A coarser step is the worse one, since it
-    leaves more residual, while the range figure holds the fine side."""
+    """The worse amplifier's figures. The step judged against a two-sided
+    window is the one farther from the window's middle, and the range
+    figure holds the smaller of the two."""
+    for lane in (first, second):
+        for name in FIGURES:
+            value = lane.get(name)
+            if not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
+                raise BenchError(f"figure {name} is missing or not a number: {value!r}")
+    farther = max(first["lsb_mv"], second["lsb_mv"], key=lambda step: abs(step - LSB_MIDDLE))
     return {
         "offset_mv": max(first["offset_mv"], second["offset_mv"]),
         "residual_mv": max(first["residual_mv"], second["residual_mv"]),
-        "lsb_mv": max(first["lsb_mv"], second["lsb_mv"]),
+        "lsb_mv": farther,
         "range_mv": min(first["range_mv"], second["range_mv"]),
     }
 
@@ -264,18 +289,38 @@ def logic_level(value):
     return "{vdd}" if value else "0"
 
 
-def deck(slots, header, netlist, element, title, drop=READ_CM_DROP):
+def column_loads(supply):
+    """The floating loads of one column: 16 unselected cells set to alternate
+    states, the line wires, the precharge and the write drivers, both off."""
+    lines = ["", "* column loads, every word line low"]
+    for word in range(WORDS):
+        lines.append(f"XCOL{word} vss bl1 blb1 bl2 blb2 vdd vss dice_cell")
+    for line in ("bl1", "blb1", "bl2", "blb2"):
+        lines.append(f"XCW{line} {line} vss cparasitic c={BIT_LINE_WIRE}f")
+    lines += ["XPRE1 vdd vdd bl1 blb1 vdd precharge", "XPRE2 vdd vdd bl2 blb2 vdd precharge",
+              "XWD1 vss vss bl1 blb1 vdd vss write_driver", "XWD2 vss vss bl2 blb2 vdd vss write_driver"]
+    for word in range(WORDS):
+        levels = (supply, 0, supply, 0) if word % 2 else (0, supply, 0, supply)
+        lines.append(".ic " + " ".join(f"v(xcol{word}.x{node + 1})={level:g}" for node, level in enumerate(levels)))
+    return lines
+
+
+def deck(slots, header, netlist, title, drop, supply):
     lines = [
         f"* trim search, {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{element}"',
         ".option reltol=2e-4",
         "",
         "* supplies and read common mode",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vcm cm 0 {{vdd-{drop}}}",
+        f"vcm cm 0 {{vdd-{drop:.6g}}}",
+        "",
+        "* The lines float from before sense enable until the decision is taken,",
+        "* so that the amplifier's kickback acts on them as in a read.",
+        f"vswitch switch 0 pulse(1 0 {START - ISOLATE:.4g} {EDGE:.4g} {EDGE:.4g} {ISOLATE + RECONNECT - EDGE:.4g} {PERIOD:.4g})",
+        f".model line_switch sw vt=0.5 vh=0 ron={LINE_RESISTANCE:g} roff=1e12",
         "",
         "* sense enable through an inverter of the kit's inv_2 size",
         f"vclk clk 0 pulse({{vdd}} 0 {START - EDGE / 2:.4g} {EDGE:.4g} {EDGE:.4g} {SAE_HIGH - EDGE:.4g} {PERIOD:.4g})",
@@ -292,10 +337,8 @@ def deck(slots, header, netlist, element, title, drop=READ_CM_DROP):
             f"* bit lines of amplifier {number}",
             f"vbl{number} bls{number} cm {pwl(differences, half_difference(1))}",
             f"vblb{number} blbs{number} cm {pwl(differences, half_difference(-1))}",
-            f"rbl{number} bls{number} bl{number} {LINE_RESISTANCE:g}",
-            f"rblb{number} blbs{number} blb{number} {LINE_RESISTANCE:g}",
-            f"XCBL{number} bl{number} vss cparasitic c={LINE_CAPACITANCE}",
-            f"XCBLB{number} blb{number} vss cparasitic c={LINE_CAPACITANCE}",
+            f"sbl{number} bls{number} bl{number} switch 0 line_switch",
+            f"sblb{number} blbs{number} blb{number} switch 0 line_switch",
             "",
             f"* trim code of amplifier {number}",
         ]
@@ -314,6 +357,7 @@ def deck(slots, header, netlist, element, title, drop=READ_CM_DROP):
         ports += [f"trim_n{number}{bit}" for bit in range(BITS)]
         ports += [f"half_p{number}", f"half_n{number}"]
     ports += ["dec1", "dec2", "vdd", "vss"]
+    lines += column_loads(supply)
     lines += [
         "",
         "* sense pair, C-element and loads",
@@ -365,17 +409,130 @@ def slot_decisions(text, slots):
 
 
 # ----------------------------------------------------------------------------
+# Read slice
+# ----------------------------------------------------------------------------
+SLICE_CYCLES = ((True, 1), (False, 1))  # (write, data) on word 0
+
+
+def slice_edge(cycle):
+    return SLICE_FIRST_EDGE + cycle * SLICE_PERIOD
+
+
+def slice_source(name, levels):
+    """A pin that takes levels[cycle] from the middle of the low phase before
+    that cycle's edge, through a driving source resistance."""
+    points, last = [(0.0, levels[0])], levels[0]
+    for cycle, value in enumerate(levels):
+        if value != last:
+            moved = slice_edge(cycle) - (SLICE_PERIOD - SLICE_HIGH) / 2
+            points += [(moved, last), (moved + EDGE, value)]
+            last = value
+    text = " ".join(f"{time:.4g} {logic_level(value)}" for time, value in points)
+    return [f"v{name} {name}s 0 pwl({text})", f"r{name} {name}s {name} {SLICE_SOURCE}"]
+
+
+def slice_deck(header, netlist):
+    """Write word 0 and read it through the macro's own control, decoder,
+    column, precharge and sense pair."""
+    read = next(cycle for cycle, (write, _) in enumerate(SLICE_CYCLES) if not write)
+    start = slice_edge(read)
+    stop = slice_edge(len(SLICE_CYCLES))
+    lines = [
+        "* trim search, read slice",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* supply ramp from 0 V, clock and reset",
+        f"vdd vdd 0 pwl(0 0 {SLICE_RAMP:.4g} {{vdd}})",
+        "vss vss 0 0",
+        f"vclk clks 0 pulse(0 {{vdd}} {SLICE_FIRST_EDGE - EDGE / 2:.4g} {EDGE:.4g} {EDGE:.4g} "
+        f"{SLICE_HIGH - EDGE:.4g} {SLICE_PERIOD:.4g})",
+        f"rclk clks clk {SLICE_SOURCE}",
+        f"vrst rsts 0 pwl(0 0 {SLICE_RELEASE:.4g} 0 {SLICE_RELEASE + EDGE:.4g} {{vdd}})",
+        f"rrst rsts rst_n {SLICE_SOURCE}",
+    ]
+    lines += slice_source("we", [int(write) for write, _ in SLICE_CYCLES])
+    lines += slice_source("din0", [data for _, data in SLICE_CYCLES])
+    lines += [f"r{pin} {pin} vss {SLICE_SOURCE}" for pin in ("cal", "hold", "addr0", "addr1", "addr2", "addr3")]
+    lines += [f"rdin{bit} din{bit} vss {SLICE_SOURCE}" for bit in range(1, 8)]
+    data = " ".join(f"d1{bit}" for bit in range(8)) + " " + " ".join(f"d2{bit}" for bit in range(8))
+    words = " ".join(f"wl{word}" for word in range(WORDS))
+    lines += [
+        "",
+        "* control, decoder and one column",
+        "XCTL clk rst_n we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 cal hold",
+        f"+ aq0 aq1 aq2 aq3 {data} wl_en pre_n eq_n wen awin sae vdd vss control",
+        f"XDEC aq0 aq1 aq2 aq3 wl_en {words} vdd vss row_decoder",
+    ]
+    for word in range(WORDS):
+        lines += [f"XC{word} wl{word} bl1 blb1 bl2 blb2 vdd vss dice_cell",
+                  f"XCWL{word} wl{word} vss cparasitic c={WORD_LINE_LOAD}"]
+    for line in ("bl1", "blb1", "bl2", "blb2"):
+        lines.append(f"XCW{line} {line} vss cparasitic c={BIT_LINE_WIRE}f")
+    lines += [
+        "XPRE1 pre_n eq_n bl1 blb1 vdd precharge",
+        "XPRE2 pre_n eq_n bl2 blb2 vdd precharge",
+        "XWD1 d10 wen bl1 blb1 vdd vss write_driver",
+        "XWD2 d20 wen bl2 blb2 vdd vss write_driver",
+        "",
+        "* sense pair with its trims at zero",
+        "XSP sae bl1 blb1 bl2 blb2" + " vss" * 20 + " dec1 dec2 vdd vss sense_pair",
+        f"XCSAE sae vss cparasitic c={SAE_LOAD}",
+        "XCE dec1 dec2 dout vdd vss c_element",
+        f"XCD dout vss cparasitic c={DOUT_LOAD}",
+        "",
+        f".tran {SLICE_STEP} {stop:.4g}",
+        ".control",
+        "save vdd xsp.sael bl1 blb1 bl2 blb2",
+        "run",
+        f"meas tran supply find v(vdd) at={start:.4g}",
+        f"meas tran sense when v(xsp.sael)=0.5*supply rise=1 td={start:.4g}",
+    ]
+    for line in ("bl1", "blb1", "bl2", "blb2"):
+        lines.append(f"meas tran {line}_at_sense find v({line}) at=sense")
+    lines += [
+        "let cm_drop = supply - (bl1_at_sense + blb1_at_sense + bl2_at_sense + blb2_at_sense) / 4",
+        "let split1 = bl1_at_sense - blb1_at_sense",
+        "let split2 = bl2_at_sense - blb2_at_sense",
+        "echo read_supply = $&supply",
+        "echo read_sense = $&sense",
+        "echo read_cm_drop = $&cm_drop",
+        "echo read_split1 = $&split1",
+        "echo read_split2 = $&split2",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_common_mode(text, start):
+    """The common-mode drop at sense enable of the read slice, in V. Both
+    pairs must have split the right way (word 0 holds a 1)."""
+    values = parse_log(text, ["read_supply", "read_sense", "read_cm_drop", "read_split1", "read_split2"])
+    if not start < values["read_sense"] < start + SLICE_HIGH:
+        raise BenchError("sense enable did not rise in the read")
+    for name in ("read_split1", "read_split2"):
+        if values[name] < LEAST_SPLIT:
+            raise BenchError(f"{name} is {values[name] * 1e3:.1f} mV at sense enable")
+    return values
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 class Bench:
-    def __init__(self, folder, header, netlist, element):
-        self.folder, self.header, self.netlist, self.element = folder, header, netlist, element
+    def __init__(self, folder, header, netlist, supply):
+        self.folder, self.header, self.netlist, self.supply = folder, header, netlist, supply
         self.runs = 0
+        self.drop = None
 
-    def simulate(self, slots, title, drop=READ_CM_DROP):
+    def run(self, name, text):
+        """Runs one deck and returns its log."""
         self.runs += 1
-        stem = self.folder / f"trim_{self.runs:02d}"
-        stem.with_suffix(".sp").write_text(deck(slots, self.header, self.netlist, self.element, title, drop))
+        stem = self.folder / f"trim_{self.runs:02d}_{name}"
+        stem.with_suffix(".sp").write_text(text)
         with open(stem.with_suffix(".log"), "w") as log:
             done = subprocess.run(["ngspice", "-b", stem.with_suffix(".sp").name],
                                   cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
@@ -383,13 +540,26 @@ class Bench:
         if done.returncode != 0:
             reason = next((line.strip() for line in text.splitlines() if "rror" in line or "too small" in line), "")
             raise BenchError(f"ngspice failed on {stem.name}.sp (exit {done.returncode}) {reason}")
-        return slot_decisions(text, slots)
+        return text
+
+    def read_slice(self):
+        """Measures the read's common mode, which every later deck uses."""
+        read = next(cycle for cycle, (write, _) in enumerate(SLICE_CYCLES) if not write)
+        values = read_common_mode(self.run("read", slice_deck(self.header, self.netlist)), slice_edge(read))
+        self.drop = values["read_cm_drop"]
+        return values
+
+    def simulate(self, slots, title):
+        if self.drop is None:
+            raise BenchError("the read's common mode has not been measured")
+        text = deck(slots, self.header, self.netlist, title, self.drop, self.supply)
+        return slot_decisions(self.run("search" if title.startswith("search") else "offset", text), slots)
 
     def decide(self, codes):
         """One search step: the new code, one decision to settle, VOTES counted."""
         slots = [Slot(list(codes), [0.0] * LANES, counted=False)]
         slots += [Slot(list(codes), [0.0] * LANES) for _ in range(VOTES)]
-        return self.simulate(slots, "search step " + " ".join(code.label() for code in codes), CALIBRATION_CM_DROP)
+        return self.simulate(slots, "search step " + " ".join(code.label() for code in codes))
 
     def measure(self, codes, plan):
         """Decisions at planned input differences. Both lanes run their own
@@ -429,24 +599,32 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        supply = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"trim_search: {missing} is not set", file=sys.stderr)
         return 2
-    element = (Path(__file__).resolve().parent.parent / "cells" / "c_element.spice")
 
-    bench = Bench(folder, header, netlist, element)
+    bench = Bench(folder, header, netlist, supply)
     try:
+        read = bench.read_slice()
         finals = search(bench.decide)
         flips = measured_flips(bench, finals)
     except BenchError as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
 
+    print(f"# read slice: common mode {read['read_cm_drop'] * 1e3:.1f} mV below the supply, "
+          f"split {read['read_split1'] * 1e3:.1f} mV and {read['read_split2'] * 1e3:.1f} mV at sense enable")
     lanes = [lane_figures(lane) for lane in flips]
     for number, (final, lane) in enumerate(zip(finals, lanes), 1):
         print(f"# amplifier {number}: code {final.label()}, "
               + ", ".join(f"{name} {value:.3f}" for name, value in lane.items()))
-    for name, value in worst(*lanes).items():
+    try:
+        figures = worst(*lanes)
+    except BenchError as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
 

@@ -209,6 +209,29 @@ def test_worst_in_both_orders(first, second):
     assert ts.worst(first, second) == WORSE
 
 
+@pytest.mark.parametrize("steps, judged", [
+    ((1.40, 1.60), 1.40), ((1.60, 1.40), 1.40),
+    ((2.40, 2.60), 2.60), ((2.60, 2.40), 2.60),
+])
+def test_worst_step_is_the_one_off_the_window(steps, judged):
+    """One amplifier on each side of a bar: the printed step must fail that bar."""
+    first, second = (dict(FIRST, lsb_mv=step) for step in steps)
+    assert ts.worst(first, second)["lsb_mv"] == judged
+
+
+@pytest.mark.parametrize("broken", [
+    {"offset_mv": 6.0, "residual_mv": 0.4, "range_mv": 31.0},
+    dict(FIRST, lsb_mv=float("nan")),
+    dict(FIRST, residual_mv="0.4"),
+    dict(FIRST, range_mv=None),
+])
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_refuses_missing_or_garbled_figures(broken, order):
+    lanes = (broken, SECOND) if order == 0 else (SECOND, broken)
+    with pytest.raises(ts.BenchError):
+        ts.worst(*lanes)
+
+
 # ----------------------------------------------------------------------------
 # ngspice log
 # ----------------------------------------------------------------------------
@@ -267,12 +290,34 @@ def test_level():
 def test_deck_moves_inputs_during_reset():
     slots = [ts.Slot([ts.ZERO] * 2, [0.0, 0.0], counted=False),
              ts.Slot([ts.Code(1, 3)] * 2, [0.004, -0.002])]
-    text = ts.deck(slots, Path("h.spice"), Path("n.spice"), Path("c.spice"), "test")
+    text = ts.deck(slots, Path("h.spice"), Path("n.spice"), "test", 0.012, 1.08)
     assert text.startswith("* trim search")
     assert '.include "h.spice"' in text and '.include "n.spice"' in text
+    assert "vcm cm 0 {vdd-0.012}" in text
     moved = ts.rise_time(0) + ts.CHANGE
     assert ts.SAE_HIGH < ts.CHANGE < ts.PERIOD - ts.EDGE
     assert f"vbl1 bls1 cm pwl(0 0 {moved:.4g} 0 {moved + ts.EDGE:.4g} 0.002)" in text
     assert f"vblb2 blbs2 cm pwl(0 -0 {moved:.4g} -0 {moved + ts.EDGE:.4g} 0.001)" in text
     assert f"vtrimp01 trim_p10s 0 pwl(0 0 {moved:.4g} 0 {moved + ts.EDGE:.4g} {{vdd}})" in text
     assert "vtrimp21 trim_p12s 0 pwl(0 0)" in text
+
+
+def test_deck_floats_the_lines_before_sense_enable():
+    slots = [ts.Slot([ts.ZERO] * 2, [0.0, 0.0], counted=False), ts.Slot([ts.ZERO] * 2, [0.0, 0.0])]
+    text = ts.deck(slots, Path("h.spice"), Path("n.spice"), "test", 0.0, 1.2)
+    assert "sbl1 bls1 bl1 switch 0 line_switch" in text
+    opened = ts.START - ts.ISOLATE
+    assert f"vswitch switch 0 pulse(1 0 {opened:.4g} " in text
+    assert ts.SAE_HIGH < ts.RECONNECT < ts.CHANGE
+    assert text.count("dice_cell") == ts.WORDS
+
+
+def test_read_slice_needs_a_split():
+    text = "\n".join(["read_supply = 1.08", "read_sense = 2.24e-08", "read_cm_drop = 0.004",
+                      "read_split1 = 0.105", "read_split2 = 0.003"])
+    with pytest.raises(ts.BenchError, match="read_split2"):
+        ts.read_common_mode(text, 21e-9)
+    assert ts.read_common_mode(text.replace("0.003", "0.104"), 21e-9)["read_cm_drop"] == pytest.approx(0.004)
+    with pytest.raises(ts.BenchError, match="missing"):
+        ts.read_common_mode(text.replace("read_cm_drop", "read_cm"), 21e-9)
+
