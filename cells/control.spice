@@ -99,7 +99,7 @@ XQ9 aclose aclosen vdd vss gate_inv wn=0.3u wp=0.6u
 * the time for the split to grow. st never rises in a write.
 XT1 ckr wn_ vdd rt1 vdd vss gate_nand3
 XT2 rt1 st  vdd vss gate_inv wn=0.2u wp=0.4u
-XTW st  vss cparasitic c=2f
+XTW st  vss cparasitic c=1f
 
 * equaliser release and sense enable of a calibration read
 XE1 st    e1    vdd vss gate_dly

@@ -97,8 +97,9 @@ XCNH  ob cnh vss sense_pair_half
 
 * latch node buffers
 * A NAND input straight on oa or ob loads it by the latch's state and shifts
-* the next decision. The buffers switch low, near 0.45 V, so a node that
-* dips with its partner early in a decision never sets the latch.
+* the next decision. The first inverters have a weak pull-up and switch
+* low, so a node that dips with its partner early in a decision never sets
+* the latch.
 XBA1 oa sa  vdd vss gate_inv wn=0.5u wp=0.15u
 XBA2 sa san vdd vss gate_inv wn=0.5u wp=0.3u
 XBB1 ob sb  vdd vss gate_inv wn=0.5u wp=0.15u

@@ -182,12 +182,40 @@ follows it.
 2.1 Sense point over corners
 ----------------------------
 
-The table below gives the sense point on a one-column read slice (word 0 and
-word 15 of one column with their real line loads, the control block, the row
-decoder, one sense pair and its C-element, no mismatch). Times are from the
-clock edge at the pin.
+The table below gives the sense point on a one-column read slice (words 0
+and 15 of one column with their line loads, the control block, the row
+decoder, one sense pair and its C-element, no mismatch), read after writes of
+1 and 0. Times are from the clock edge at the pin. The slice is a tuning deck
+in the run folder, not a bench.
 
-FIGURES_TABLE
+=====================================  =========  =========
+figure                                 slow       fast
+=====================================  =========  =========
+word line at 50%                       1.236 ns   0.557 ns
+local sense enable at 50%              1.426 ns   0.633 ns
+split at sense enable                  153 mV     205 mV
+read common mode below the supply      30-31 mV   47-49 mV
+wl_en fall after sae rise              559 ps     246 ps
+calibration common mode                21.0 mV    34.7 mV
+calibration pair difference            0.31 mV    0.04 mV
+=====================================  =========  =========
+
+The calibration common mode is 10 mV (slow) and 12 mV to 14 mV (fast) above
+the read's, and the difference left between a pair's lines is under a sixth
+of the trim step. At typical, with the precharge released two gates earlier,
+the split was 168 mV, between the two corners.
+
+The access bench on the whole macro at slow gave the figures below (trims at
+zero, no mismatch, command ``signoff sim signoff/regfile.toml access --corner
+slow``).
+
+============================  =========  =========
+figure                        -40 C      85 C
+============================  =========  =========
+access_ns                     2.266      2.273
+min_split_mv                  151.7      149.2
+cm_drop_mv                    38.2       38.6
+============================  =========  =========
 
 2.2 Least split at sense enable
 -------------------------------
@@ -237,9 +265,12 @@ Sense enable 0.9 ns after the word line
 Sense point sensitive to the load on st
    With st at quarter size, 1 fF on st moves sense enable by about 25 ps and
    the split at slow by about 40 mV. Adding the calibration gates to st moved
-   the split from 132 mV to 166 mV, and the wire load on st was cut from 3 fF
-   to 2 fF to bring it back. The split at slow must be checked after any
-   change on st.
+   the split on the slice from 132 mV to 166 mV, and the wire load on st was
+   cut from 3 fF to 2 fF to bring it back. The whole macro then split 177 mV
+   at slow and -40 C (access bench), because its sae wire carries eight local
+   buffers where the slice had assumed 14 fF for seven. The load on st is now
+   1 fF, and the slice of the trim bench carries 28 fF on sae. The split at
+   slow must be checked on the macro after any change on st.
 
 Calibration pulse filtered by the row decoder
    Ending a calibration read's word line at st, through the wl_en gate, left
@@ -259,9 +290,9 @@ Precharge release that did not track
 
 Lines above the supply at sense enable
    The precharge and equaliser gates rise at the start of a read and couple
-   about 50 mV into the floating lines, so at slow the read's common mode at
-   sense enable is only about 12 mV to 35 mV below the supply. The read
-   slice of the trim bench measures it with this coupling included.
+   about 50 mV into the floating lines, so the read's common mode at sense
+   enable is only about 30 mV to 50 mV below the supply. The read slice of
+   the trim bench measures it with this coupling included.
 
 Offset of the first small amplifier
    An input pair of 2 um by 0.2 um and latch devices of 1.5 um and 1 um by
@@ -272,11 +303,22 @@ Offset of the first small amplifier
    0.2 um latch devices, two samples at slow gave offsets of 7 mV to 24 mV
    with a step of 2.4 mV to 2.8 mV. The input pair is now 6 um by 0.3 um
    (about half the first landing's gate area), the latch 8 um and 3 um by
-   0.2 um, and the trim unit 0.36 um.
+   0.2 um, and the trim unit 0.4 um. The offset sigma is still above the
+   7 mV that the plan assumes, so the 30 mV range is at risk in a larger
+   sample count.
+
+Decisions that remembered the one before
+   With reset devices of 0.5 um on the latch nodes and 0.3 um on the input
+   pair's drains, the heavier latch was not reset within the bench's 1.5 ns of
+   low sense enable at slow. Decisions then depended on the one before: a
+   trim of p8 on an 8 mV offset left 8.4 mV, and one pass of the offset
+   measurement gave 1, 0, 0, 0, 0 on rising inputs. The reset devices are now
+   1 um and 0.6 um, and the bench keeps sense enable low for 2.5 ns, still
+   shorter than in the macro.
 
 Unresolved decisions in the offset measurement
-   With the lighter latch, inputs within a fraction of a millivolt of the
-   flip point at full-scale trim were still resolving 2.3 ns after sense
-   enable at slow, and the bench stopped on a half level. The bench now
-   evaluates for 3.5 ns and samples at 3.3 ns. A read never senses near the
+   With the first small latch, inputs within a fraction of a millivolt of
+   the flip point were still resolving 2.3 ns after sense enable at slow, and
+   the bench stopped on a half level. The bench now evaluates for 3.5 ns and
+   samples at 3.3 ns. A read never senses near the
    flip point, since its split is over 25 times the residual.

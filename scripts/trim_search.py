@@ -49,7 +49,7 @@ SLICE_RELEASE = 8e-9
 SLICE_SOURCE = 200
 SLICE_STEP = "100p"
 WORD_LINE_LOAD = "19f"  # wire and the other seven cells of a word
-SAE_LOAD = "14f"        # wire and the other seven sense pairs
+SAE_LOAD = "28f"        # wire and the other seven sense pairs
 LEAST_SPLIT = 0.02      # a read with less split than this did not read
 
 # ----------------------------------------------------------------------------
