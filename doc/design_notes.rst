@@ -217,6 +217,24 @@ min_split_mv                  151.7      149.2
 cm_drop_mv                    38.2       38.6
 ============================  =========  =========
 
+The trim bench at the read's common mode gave the figures below (command
+``signoff sim signoff/regfile.toml trim --corner CORNER``, 10 samples at slow
+and 5 at sf and fast). Its read slice, with mismatch, split 148 mV to 205 mV
+at slow and 192 mV to 233 mV at fast, with the common mode 38 mV to 75 mV and
+67 mV to 89 mV below the supply.
+
+==================  =================  =================  =================
+figure              slow               sf                 fast
+==================  =================  =================  =================
+offset_mv           1.3 to 18.6        1.5 to 18.9        5.7 to 19.1
+residual_mv         0.35 to 1.04       0.58 to 1.27       0.81 to 2.20
+lsb_mv              2.05 to 2.36       2.18 to 2.38       3.62 to 3.81
+range_mv            29.9 to 34.5       31.7 to 34.0       53.0 to 55.8
+==================  =================  =================  =================
+
+One sample at slow has a step of 2.0 mV and a range of 29.9 mV, under the
+30 mV limit, so the unit must grow by a few percent.
+
 2.2 Least split at sense enable
 -------------------------------
 

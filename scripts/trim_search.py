@@ -315,7 +315,7 @@ def deck(slots, header, netlist, title, drop, supply):
         "* supplies and read common mode",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vcm cm 0 {{vdd-{drop:.6g}}}",
+        f"vcm cm 0 {{vdd-({drop:.6g})}}",
         "",
         "* The lines float from before sense enable until the decision is taken,",
         "* so that the amplifier's kickback acts on them as in a read.",

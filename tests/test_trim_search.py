@@ -293,7 +293,7 @@ def test_deck_moves_inputs_during_reset():
     text = ts.deck(slots, Path("h.spice"), Path("n.spice"), "test", 0.012, 1.08)
     assert text.startswith("* trim search")
     assert '.include "h.spice"' in text and '.include "n.spice"' in text
-    assert "vcm cm 0 {vdd-0.012}" in text
+    assert "vcm cm 0 {vdd-(0.012)}" in text
     moved = ts.rise_time(0) + ts.CHANGE
     assert ts.SAE_HIGH < ts.CHANGE < ts.PERIOD - ts.EDGE
     assert f"vbl1 bls1 cm pwl(0 0 {moved:.4g} 0 {moved + ts.EDGE:.4g} 0.002)" in text
