@@ -321,8 +321,9 @@ Offset of the first small amplifier
    0.2 um latch devices, two samples at slow gave offsets of 7 mV to 24 mV
    with a step of 2.4 mV to 2.8 mV. The input pair is now 6 um by 0.3 um
    (about half the first landing's gate area), the latch 8 um and 3 um by
-   0.2 um, and the trim unit 0.4 um. The offset sigma is still above the
-   7 mV that the plan assumes, so the 30 mV range is at risk in a larger
+   0.2 um, and the trim unit 0.4 um. The root mean square of the offsets in
+   the trim runs is 9.6 mV at slow, 10.4 mV at sf and 11.5 mV at fast, above
+   the 7 mV that the plan assumes, so the 30 mV range is at risk in a larger
    sample count.
 
 Decisions that remembered the one before
