@@ -333,3 +333,187 @@ alone cannot upset the write, because the other pair still drives two nodes
 of the DICE cell. The bench therefore counts struck writes in which the word
 line is low while hold is high for more than half of Twl in total, which
 hold must prevent, and the fault is aimed at that row (strike_stretch).
+
+3 Read path at the small split
+==============================
+
+Sense enable has its own timing path. A copy of the wl_en gate at quarter
+size, with its share of wire load, gives st at each rising edge of ckr in a
+read or a calibration read, never in a write. Four gates in the control block
+and a two-inverter buffer inside each sense pair then place the local sense
+enable (sael) where the split has grown to about 100 mV to 150 mV at slow.
+The read's word line closes once sae has risen, and a write keeps Twl and its
+stretch by hold. Each amplifier has a smaller input pair, a short latch and
+lighter latch nodes, and its tail and reset devices are driven by the pair's
+own buffer.
+
+A calibration read keeps the equaliser on, holds the precharge on until 11
+gates after st, and closes word 0 through the same path one gate pair after
+st. Between the precharge release and the word-line close, the one open cell
+discharges both lines of each pair together through the equaliser, so the
+pair reaches about the common mode that a read has at sense enable. The
+equaliser opens four slow stages after st, and the calibration sense enable
+follows it.
+
+3.1 Sense point over corners
+----------------------------
+
+The table below gives the sense point on a one-column read slice (words 0
+and 15 of one column with their line loads, the control block, the row
+decoder, one sense pair and its C-element, no mismatch), read after writes of
+1 and 0. Times are from the clock edge at the pin. The slice is a tuning deck
+in the run folder, not a bench.
+
+=====================================  =========  =========
+figure                                 slow       fast
+=====================================  =========  =========
+word line at 50%                       1.236 ns   0.557 ns
+local sense enable at 50%              1.426 ns   0.633 ns
+split at sense enable                  153 mV     205 mV
+read common mode below the supply      30-31 mV   47-49 mV
+wl_en fall after sae rise              559 ps     246 ps
+calibration common mode                21.0 mV    34.7 mV
+calibration pair difference            0.31 mV    0.04 mV
+=====================================  =========  =========
+
+The calibration common mode is 10 mV (slow) and 12 mV to 14 mV (fast) above
+the read's, and the difference left between a pair's lines is under a sixth
+of the trim step. At typical, with the precharge released two gates earlier,
+the split was 168 mV, between the two corners.
+
+The access bench on the whole macro at slow gave the figures below (trims at
+zero, no mismatch, command ``signoff sim signoff/regfile.toml access --corner
+slow``).
+
+============================  =========  =========
+figure                        -40 C      85 C
+============================  =========  =========
+access_ns                     2.266      2.273
+min_split_mv                  151.7      149.2
+cm_drop_mv                    38.2       38.6
+============================  =========  =========
+
+The trim bench at the read's common mode gave the figures below (command
+``signoff sim signoff/regfile.toml trim --corner CORNER``, 10 samples at slow
+and 5 at sf and fast). Its read slice, with mismatch, split 148 mV to 205 mV
+at slow and 192 mV to 233 mV at fast, with the common mode 38 mV to 75 mV and
+67 mV to 89 mV below the supply.
+
+==================  =================  =================  =================
+figure              slow               sf                 fast
+==================  =================  =================  =================
+offset_mv           1.3 to 18.6        1.5 to 18.9        5.7 to 19.1
+residual_mv         0.35 to 1.04       0.58 to 1.27       0.81 to 2.20
+lsb_mv              2.05 to 2.36       2.18 to 2.38       3.62 to 3.81
+range_mv            29.9 to 34.5       31.7 to 34.0       53.0 to 55.8
+==================  =================  =================  =================
+
+One sample at slow has a step of 2.0 mV and a range of 29.9 mV, under the
+30 mV limit, so the unit must grow by a few percent.
+
+3.2 Least split at sense enable
+-------------------------------
+
+The least split that a read must have at sense enable is the sum of the
+input-referred errors that the trim does not remove, divided by the weakest
+cell's share of the nominal read current. The terms are listed below.
+
+================================================  ========  ==============================
+term                                              value     source
+================================================  ========  ==============================
+residual offset after trim, kickback included     4.0 mV    residual_offset limit
+noise, 7 sigma of about 1.0 mV                    7.0 mV    estimate, no .noise run yet
+drift of the trim's effect after calibration      6.0 mV    20% of a 30 mV correction
+common mode of calibration against a read         2.3 mV    20 mV of difference (below)
+sum                                               19.3 mV
+weakest cell, 6 sigma of 5% read current          0.70      access and pull-down mismatch
+least split                                       28 mV     19.3 mV / 0.70, rounded up
+================================================  ========  ==============================
+
+The trim's effect follows the input pair's overdrive. Between slow and fast
+it changes by 1.7 to 2 times, so over temperature at one process about 20%
+of the correction is assumed to move after calibration. The effect changed
+by a ratio of 2.25 over 0.33 V of common mode in the first landing's sense
+pair, about 4 a volt, so 20 mV of common-mode difference moves a 30 mV
+correction by 2.3 mV. The cell's access device (0.3 um by 0.13 um) and
+pull-down (0.45 um by 0.13 um) have threshold sigmas of 20 mV and 16 mV from
+the kit's mismatch model, which at an overdrive of about 0.55 V at slow and
+-40 C gives about 5% read current a sigma.
+
+The project row least_split holds access.min_split_mv at slow to at least
+28 mV at -40 C and 85 C. The row least_split_cold holds it to at most 150 mV
+at -40 C, so that sense enable stays near the split that the calibration
+read reproduces, and read_common_mode holds the common-mode drop at sense
+enable to at most 80 mV.
+
+3.3 Failures met
+----------------
+
+Sense enable 0.9 ns after the word line
+   The first timing path copied the wl_en gate, the row gate and the
+   word-line driver and added two slow stages. Behind the old six-gate sense
+   enable logic, sael rose 0.93 ns after the word line at slow, at a split of
+   1.06 V. Each gate costs about 95 ps at slow, so the copy was cut to the
+   wl_en gate, the logic to four gates, and the slow stages were removed.
+
+Sense point sensitive to the load on st
+   With st at quarter size, 1 fF on st moves sense enable by about 25 ps and
+   the split at slow by about 40 mV. Adding the calibration gates to st moved
+   the split on the slice from 132 mV to 166 mV, and the wire load on st was
+   cut from 3 fF to 2 fF to bring it back. The whole macro then split 177 mV
+   at slow and -40 C (access bench), because its sae wire carries eight local
+   buffers where the slice had assumed 14 fF for seven. The load on st is now
+   1 fF, and the slice of the trim bench carries 28 fF on sae. The split at
+   slow must be checked on the macro after any change on st.
+
+Calibration pulse filtered by the row decoder
+   Ending a calibration read's word line at st, through the wl_en gate, left
+   a pulse of about two gate delays at wl_en. At slow it never reached the
+   word line, while one gate delay more opened word 0 for 340 ps and dropped
+   the common mode by 110 mV against a read's 51 mV. The calibration read
+   therefore holds the precharge on while word 0 opens, and the discharge
+   lasts from the precharge release to the word-line close. Both are single
+   edges, so neither is filtered.
+
+Precharge release that did not track
+   A slow stage loaded with 17 fF released the precharge at slow in time
+   (common mode 16.5 mV against a read's 2.6 mV), but at fast it released
+   after the word line had closed, so the pair rose above the supply (-40 mV
+   against 7 mV). The release now comes from a chain of standard inverters,
+   which tracks the gates of the word-line path.
+
+Lines above the supply at sense enable
+   The precharge and equaliser gates rise at the start of a read and couple
+   about 50 mV into the floating lines, so the read's common mode at sense
+   enable is only about 30 mV to 50 mV below the supply. The read slice of
+   the trim bench measures it with this coupling included.
+
+Offset of the first small amplifier
+   An input pair of 2 um by 0.2 um and latch devices of 1.5 um and 1 um by
+   0.13 um gave a trim step of 5 mV, and at slow one amplifier's offset of
+   about 75 mV was beyond the trim. The kit's threshold mismatch of 3.9 mV um
+   for NMOS makes such devices several times worse than the 7 mV sigma that
+   the trim can cover. With a 4 um by 0.3 um input pair and 6 um and 2 um by
+   0.2 um latch devices, two samples at slow gave offsets of 7 mV to 24 mV
+   with a step of 2.4 mV to 2.8 mV. The input pair is now 6 um by 0.3 um
+   (about half the first landing's gate area), the latch 8 um and 3 um by
+   0.2 um, and the trim unit 0.4 um. The root mean square of the offsets in
+   the trim runs is 9.6 mV at slow, 10.4 mV at sf and 11.5 mV at fast, above
+   the 7 mV that the plan assumes, so the 30 mV range is at risk in a larger
+   sample count.
+
+Decisions that remembered the one before
+   With reset devices of 0.5 um on the latch nodes and 0.3 um on the input
+   pair's drains, the heavier latch was not reset within the bench's 1.5 ns of
+   low sense enable at slow. Decisions then depended on the one before: a
+   trim of p8 on an 8 mV offset left 8.4 mV, and one pass of the offset
+   measurement gave 1, 0, 0, 0, 0 on rising inputs. The reset devices are now
+   1 um and 0.6 um, and the bench keeps sense enable low for 2.5 ns, still
+   shorter than in the macro.
+
+Unresolved decisions in the offset measurement
+   With the first small latch, inputs within a fraction of a millivolt of
+   the flip point were still resolving 2.3 ns after sense enable at slow, and
+   the bench stopped on a half level. The bench now evaluates for 3.5 ns and
+   samples at 3.3 ns. A read never senses near the
+   flip point, since its split is over 25 times the residual.
