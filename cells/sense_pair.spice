@@ -10,9 +10,10 @@
 * An NMOS capacitor with its gate on a latch node and its source and drain on
 * a control node. The channel forms while the control is low and the latch
 * node is high, so a low control switches the unit in. The width sets a
-* step of about 2.3 mV at slow and sf, where the step is least.
+* step of about 2.3 mV at slow and sf, where the step is least, and keeps
+* 15 steps above 30 mV in the sample with the smallest step.
 .subckt sense_pair_unit g c vss
-XMC c g c vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMC c g c vss sg13_lv_nmos w=0.41u l=0.13u as=0.1394p ad=0.1394p ps=1.5u pd=1.5u
 .ends sense_pair_unit
 
 * half the unit's width, for rounding during the search

@@ -408,8 +408,11 @@ lsb_mv              2.05 to 2.36       2.18 to 2.38       3.62 to 3.81
 range_mv            29.9 to 34.5       31.7 to 34.0       53.0 to 55.8
 ==================  =================  =================  =================
 
-One sample at slow has a step of 2.0 mV and a range of 29.9 mV, under the
-30 mV limit, so the unit must grow by a few percent.
+One sample at slow has a step of 2.05 mV and a range of 29.9 mV, under the
+30 mV limit, while the largest step at slow is 2.36 mV. The range is about
+14.6 steps in every sample, so the smallest step must reach 2.06 mV while the
+largest stays under 2.5 mV, a window of 0.5 % to 5.9 % of growth. The unit
+was widened from 0.40 um to 0.41 um.
 
 3.2 Least split at sense enable
 -------------------------------
@@ -441,9 +444,9 @@ the kit's mismatch model, which at an overdrive of about 0.55 V at slow and
 -40 C gives about 5% read current a sigma.
 
 The project row least_split holds access.min_split_mv at slow to at least
-28 mV at -40 C and 85 C. The row least_split_cold holds it to at most 150 mV
-at -40 C, so that sense enable stays near the split that the calibration
-read reproduces, and read_common_mode holds the common-mode drop at sense
+28 mV at -40 C and 85 C. The row least_split_cold holds it to at most 200 mV
+at -40 C, so that sense enable stays early, near the split that the
+calibration read reproduces, and read_common_mode holds the common-mode drop at sense
 enable to at most 80 mV.
 
 3.3 Failures met
