@@ -174,7 +174,8 @@ onsets from 0.5 ns to 3.8 ns after the clock edge in 0.3 ns steps. A node is
 pushed away from the level it holds while the drivers are on. The other
 polarity pushes a latch node, the copy output or the data inverter further
 into its rail, and pushes a predriver output or a bit line toward the data
-being written, so it is not run.
+being written, so it is not run. write_strike takes about 17.5 CPU minutes a
+corner and write_strike_copy about 8.
 
 2.1 Alarm window on the slow chain
 ----------------------------------
@@ -183,15 +184,17 @@ awin opened four slow stages after the edge, while wen comes from fast gates,
 so a strike early in the write saw no window. awin is now ckr and w and
 (wen or not aclose). It opens two fast gates after ckr, stays open while hold
 keeps wen on, and closes at the falling edge at the latest. Reads never open
-it. The table below gives its edges from the write_strike runs (unstruck
-writes, schematic).
+it. The table below gives its edges in the unstruck writes of write_strike
+(schematic).
 
 ========== ================================ ===================================
 corner     awin opens before wen (ps)       awin closes after the word line (ns)
 ========== ================================ ===================================
 typ        421                              0.92
 slow       684                              0.90
+fast       296                              0.91
 sf         518                              0.86
+fs         382                              0.95
 ========== ================================ ===================================
 
 2.2 Comparator that passed a mid-rail line
@@ -206,27 +209,33 @@ The XOR now switches restored levels (two inverters on each input, a
 multiplexer of bn and br), so its output swings fully. The NOR's pull-downs
 are 1.2 um against a 0.4 um pull-up stack and the NAND's pull-ups 1.2 um
 against a 0.4 um pull-down stack, so a disagreement propagates fast and the
-gates recover slowly, which stretches a short pulse. The same skew passes
-the same two inverters on both sides, so lines that fall together only give
-a glitch as long as their skew.
+gates recover slowly, which stretches a short pulse. Both copies pass the
+same inverters, so lines that fall together only give a glitch as long as
+their skew.
 
-The rejection was sized from the skew that write_quiet measures with seeded
-mismatch and from a run of the holding block alone with ideal line
-waveforms (one pair's line falling late, or sagging for 150 ps with the
-other pair's line at the rail). The table below lists the least lag and the
-deepest sag that raised hold there.
+The rejection was sized against the skew that write_quiet measures between
+the falling lines of the two pairs with seeded mismatch, and against a run of
+the holding block alone with ideal line waveforms (one pair's line falling
+late, or sagging for 150 ps while the other pair's line stays at the rail).
+The table below lists the least lag and the deepest sag that raised hold in
+that run, and the largest skew of the ten samples.
 
 ========== =================== ==================== ==============================
 corner     hold at a lag of    hold at a sag to     seeded-mismatch skew (ps)
 ========== =================== ==================== ==============================
 typ        100 ps              0.45 vdd             SKEW_TYP
-slow       none up to 150 ps   none down to 0.4 vdd SKEW_SLOW
+slow       none up to 150 ps   none down to 0.4 vdd 77
 fast       60 ps               0.50 vdd             SKEW_FAST
+sf         not run             not run              29
+fs         not run             not run              SKEW_FS
 ========== =================== ==================== ==============================
 
-At slow and sf the input inverters only switch once a line is below about
-0.3 V, because both devices sit near threshold at 1.08 V and -40 C, so a line
-that sags to mid-rail is not seen (section 2.4).
+No unstruck write raised hold or the alarm pin in any sample, and the
+comparator's OR never rose above 1.8% of vdd in them. The skew of 77 ps at
+slow keeps the rejection there above about 80 ps. At slow and sf the input
+inverters switch only once a line is below about 0.3 V, because both devices
+sit near threshold at 1.08 V and -40 C, so a line that sags to mid-rail is
+not seen (section 2.4).
 
 2.3 Pull-up predriver widened and reverted
 ------------------------------------------
@@ -240,29 +249,40 @@ three strikes at onset 1.7 ns went unflagged instead of four at 1.4 ns and
 2.4 Open items
 --------------
 
-With the drivers as built, the strikes below are missed at slow and sf (the
-pull-up gate struck while it drives its line high). The line sags to about
-0.53 V, just past half of 1.08 V, for about 150 ps, and every such write is
-still correct. Typ has no missed alarm.
+Every struck write was correct at every corner. The alarm is still missed in
+the cases below (write_strike, schematic). At slow and sf the struck pull-up
+gate lets its high line sag to about 0.53 V, just past half of 1.08 V. At fs
+a predriver struck as wen rises keeps the lines apart for less than the
+comparator passes. Typ and fast have no missed alarm.
 
 ========== ============================= ================= ==================
 corner     struck node, write            onset (ns)        lines apart (V)
 ========== ============================= ================= ==================
 slow       pu 0-to-1, pub 1-to-0         1.4, 1.7          0.548 to 0.575
 sf         pu 0-to-1, pub 1-to-0         1.1               0.549, 0.555
+fs         pu, pd, pub, pdb              0.8               0.677 to 0.838
 ========== ============================= ================= ==================
+
+In write_strike_copy at slow the strikes of four times the charge on either
+copy output at onset 1.1 ns, as wen rises, are missed in the same way (lines
+0.70 V to 0.94 V apart). The specified strikes on the latch and its output
+made no disagreement there.
 
 The cell flips, all four nodes past half, 0.71 ns after the word line at slow
 against half of Twl, 0.66 ns. wen rises 0.16 ns after the word line there, so
-the drivers start late. The flip time is 0.52 ns at sf (ratio 0.90) and
-0.41 ns at typ (ratio 0.72).
+the drivers start late. The flip ratio is 0.90 at sf, 0.72 at typ, 0.52 at
+fast and 0.60 at fs.
 
 2.5 Hold cut from the word line
 -------------------------------
 
 With hold cut from wl_en and wen (tests/faults/cut_hold.patch), the
-write_strike run at slow still wrote every word correctly. One copy's pair
-alone cannot upset the write, because the other pair still drives two nodes
-of the DICE cell. The bench therefore counts struck writes in which the word
-line is low while hold is high for more than half of Twl in total, which
-hold must prevent, and the fault is aimed at that row (strike_stretch).
+write_strike run at slow still wrote every word correctly, because one
+copy's pair cannot upset the write while the other pair drives two nodes of
+the DICE cell. write_strike therefore counts struck writes in which the word
+line is low while hold is high for longer than Twl in total, and the fault is
+aimed at that row (strike_stretch). Reopening a closed word line through
+wl_en and the decoder took up to 0.72 ns at slow, so the first bound, half of
+Twl, counted two correct writes there. Without the fault the longest such
+time was 0.72 ns at slow, 0.38 ns at fast and 0.49 ns at fs. With the fault
+eight writes at slow stayed closed for 2.41 ns to 2.47 ns.

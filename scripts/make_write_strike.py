@@ -348,8 +348,8 @@ def struck_figures(cycles, out, stretch):
 * edge and held for a cycle, so the pin is read just before the edge after
 * that, where the core samples it. Hold must keep the word line open, so
 * a write counts as unstretched when the word line is low while hold is
-* high for more than half of Twl in total, which is longer than hold takes
-* to reopen it.""")
+* high for more than Twl in total. Reopening a closed word line through
+* wl_en and the decoder took up to 0.72 ns at slow, over half of Twl.""")
     right, strong_right, apart, strong_apart, missed, unstretched = [], [], [], [], [], []
     for index, cycle in enumerate(cycles):
         if cycle["kind"] != "struck":
@@ -362,7 +362,7 @@ def struck_figures(cycles, out, stretch):
         out.append(f".meas tran missed{index} param='(apart{index}>0.5*vdd)*(pin{index}<0.5*vdd)'")
         if stretch:
             out.append(f".meas tran open{index} INTEG v(unstretched) from={start:.3f}n to={start + HIGH:.3f}n")
-            unstretched.append(f"(open{index}>0.5e-9*twl_ns)")
+            unstretched.append(f"(open{index}>1e-9*twl_ns)")
         strong = cycle["target"][3] > 1
         (strong_right if strong else right).append(f"right{index}")
         (strong_apart if strong else apart).append(f"(apart{index}>0.5*vdd)")
