@@ -223,11 +223,11 @@ that run, and the largest skew of the ten samples.
 ========== =================== ==================== ==============================
 corner     hold at a lag of    hold at a sag to     seeded-mismatch skew (ps)
 ========== =================== ==================== ==============================
-typ        100 ps              0.45 vdd             SKEW_TYP
+typ        100 ps              0.45 vdd             20
 slow       none up to 150 ps   none down to 0.4 vdd 77
-fast       60 ps               0.50 vdd             SKEW_FAST
+fast       60 ps               0.50 vdd             9.4
 sf         not run             not run              29
-fs         not run             not run              SKEW_FS
+fs         not run             not run              11.5
 ========== =================== ==================== ==============================
 
 No unstruck write raised hold or the alarm pin in any sample, and the
@@ -263,10 +263,11 @@ sf         pu 0-to-1, pub 1-to-0         1.1               0.549, 0.555
 fs         pu, pd, pub, pdb              0.8               0.677 to 0.838
 ========== ============================= ================= ==================
 
-In write_strike_copy at slow the strikes of four times the charge on either
-copy output at onset 1.1 ns, as wen rises, are missed in the same way (lines
-0.70 V to 0.94 V apart). The specified strikes on the latch and its output
-made no disagreement there.
+In write_strike_copy the strikes of four times the charge on a copy output
+as wen rises are missed in the same way, four at slow (onset 1.1 ns, lines
+0.70 V to 0.94 V apart) and one at fs (onset 0.5 ns, 0.99 V). The specified
+strikes on the latch and its output made no disagreement at any corner, and
+the held copy passed every check.
 
 The cell flips, all four nodes past half, 0.71 ns after the word line at slow
 against half of Twl, 0.66 ns. wen rises 0.16 ns after the word line there, so
