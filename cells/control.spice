@@ -134,9 +134,10 @@ XH2 close holdn wlkeep vdd vss gate_nand2
 XH3 ckr wlkeep kc wlenn vdd vss gate_nand3
 XH4 wlenn wl_en vdd vss gate_inv wn=0.8u wp=1.6u
 
-* wen drives 16 drivers
-XW1 w wl_en wenn vdd vss gate_nand2
-XW2 wenn wen vdd vss gate_inv wn=1.0u wp=2.0u
+* wen drives 16 drivers, about 60 um of gate. It must rise with the word
+* line, or the cell at slow flips later than half of Twl.
+XW1 w wl_en wenn vdd vss gate_nand2 wn=1.0u wp=1.2u
+XW2 wenn wen vdd vss gate_inv wn=3.0u wp=6.0u
 
 * ----------------------------------------------------------------------------
 * Precharge and equalise

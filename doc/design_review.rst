@@ -45,16 +45,17 @@ is not built yet says so, and its part stands on the pending list.
      - Calibrating with the lines at VDD while a read senses about 50 mV lower
        moves a 30 mV trim by about 3 mV.
      - high
-     - The planned fix (word 0 read with the equaliser on, so both lines fall
-       to the read's common mode) failed on transistors: the cell discharges
-       the pair by several hundred mV within the pulse and the PMOS
-       equaliser cannot hold the lines together (design notes, section
-       1.7). A calibration read now keeps the word line closed and searches
-       at the precharge level. The finding stays open.
-     - The trim bench searches at the precharge level and measures the
-       residual at an estimated read common mode (0.3 V below VDD), so the
-       error is inside residual_offset. The recorded comparison and a
-       calibration at the read's common mode are pending.
+     - A first fix, word 0 open for a whole pulse with the equaliser on,
+       pulled the pair 0.6 V to 1.2 V down, beyond what the equaliser could
+       hold together (design notes, section 1.7). With the early sense point
+       the drop needed is only tens of mV: the calibration read now holds the
+       precharge on while word 0 opens, releases it for about a read's
+       discharge time with the equaliser on, closes the word line, opens the
+       equaliser and senses at the read's delay (L1).
+     - The trim bench measures the read's common mode on its own one-bit
+       read slice at its corner and judges the residual there, after a
+       search through the calibration read (residual_offset, trim_lsb,
+       trim_range, 10 samples).
    * - R4
      - A strike that flips a copy register holds the copies apart for the
        rest of the cycle, hold stays high past the next edge, and the next
@@ -127,8 +128,9 @@ is not built yet says so, and its part stands on the pending list.
      - high
      - Each data copy is a DICE latch, transparent while clk is low, whose
        struck node recovers within the write.
-     - write_strike strikes a storage node inside each copy latch as well as
-       the copy node.
+     - write_strike_copy strikes all four storage nodes of the copy-1 latch
+       and its output with the specified pulse in both writes; no write was
+       wrong at any corner.
    * - S2
      - The alarm is high only while the copies disagree and always low at the
        core's next rising edge, so the core never writes again.
@@ -140,7 +142,143 @@ is not built yet says so, and its part stands on the pending list.
      - Driver or XOR mismatch in a normal write raises the alarm without a
        strike, and a core that writes again never finishes.
      - high
-     - The XOR switches only on a real disagreement and awin opens after the
-       drivers have settled.
-     - Project row no_false_alarm on the macro bench at every corner. The
-       seeded-mismatch run of the slice is not built yet (pending).
+     - The comparator rejects the copy-to-copy skew of a normal write, sized
+       from the seeded-mismatch skew (section 2, L5).
+     - Project row no_false_alarm on the macro bench at every corner, and
+       no_false_alarm_mismatch on the write_quiet slice with 10 seeded
+       samples at every corner.
+
+2 Findings on the first landing
+===============================
+
+The first landing was reviewed by reading every cell, the logic, the benches
+and their scripts, with a one-bit probe at slow cold and fast hot, a
+one-column read slice and a profile of the whole-macro decks (findings L1 to
+L12). Each is kept below in the same form as section 1.
+
+.. list-table:: Findings on the first landing, fixes and covering tests
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Sense enable came from the fourth slow stage of the word-line chain
+       and fired at a split of 0.70 V (slow cold) to 1.23 V (fast hot), so
+       the amplifier sensed 0.33 V to 0.64 V below the level at which the
+       calibration searched.
+     - high
+     - Sense enable has its own timing path, a quarter-size copy of the
+       wl_en gate and four gates, with a two-inverter buffer in each sense
+       pair. The calibration read discharges both lines of every pair
+       together through the equaliser to the read's common mode.
+     - access bench prints min_split_mv and cm_drop_mv (rows least_split at
+       least 28 mV, derived in the design notes, least_split_cold at most
+       200 mV and read_common_mode at most 80 mV, at slow); the trim bench
+       measures the read's common mode on its own one-bit read slice.
+   * - L2
+     - The 8 um by 0.4 um input pair kicked the floating high line down by
+       0.40 V to 0.64 V during evaluation, harmless at a large split but
+       inside the decision at 100 mV.
+     - high
+     - Input pair 6 um by 0.3 um, latch 8 um and 3 um by 0.2 um, lighter
+       latch-node buffers.
+     - The trim bench drives the inputs through the real floating column
+       loads with the bench switch open before sense enable, so kickback is
+       inside residual_offset; access bench at slow, both temperatures.
+   * - L3
+     - Sense enable rose in 409 ps at slow from one chain for 16 tails, and
+       the amplifier took 0.7 ns to 0.8 ns to decide.
+     - medium
+     - A local sense-enable buffer in each pair and lighter latch nodes.
+     - access bench at slow, both edges of every bit.
+   * - L4
+     - A read kept the word line open 0.4 ns to 0.7 ns after the decision,
+       discharging the low line below ground at fast hot.
+     - medium
+     - A read's wl_en falls once sense enable has risen. A write keeps Twl
+       and its stretch by hold.
+     - access and power benches.
+   * - L5
+     - awin opened four slow stages after the edge while the drivers switch
+       with fast gates, so an early strike at fast hot got no alarm, and at
+       slow cold every normal write's transitions fell inside the window.
+     - high
+     - awin opens two fast gates after ckr, ahead of wen, stays open while
+       hold keeps wen on and closes at the falling edge at the latest. The
+       comparator switches restored levels, with a rejection sized from the
+       copy-to-copy skew of seeded-mismatch writes (77 ps at slow).
+     - write_strike at all five corners with onsets from before wen to past
+       the window; write_quiet with 10 seeded samples at every corner (rows
+       no_false_alarm_mismatch, copy_skew, comparator_peak). Alarms are still
+       missed at slow, sf and fs (pending).
+   * - L6
+     - The specified 100 uA strike went only to nodes hardened against it,
+       so it never made the copies disagree.
+     - high
+     - write_strike strikes the copy-1 data inverter, the four predriver
+       outputs and both bit lines, and write_strike_copy the copy latch's
+       four storage nodes and its output, each with the specified pulse;
+       the strikes of four times the charge stay as extra cases.
+     - Row strike_disagreement counts only the specified pulse's
+       disagreements.
+   * - L7
+     - The trim bench printed the larger step of the pair, so a sample with
+       one amplifier at 1.40 mV passed beside one at 1.60 mV.
+     - medium
+     - The printed step is the one farther from the window's middle,
+       2.0 mV.
+     - tests/test_trim_search.py with 1.40 and 1.60 mV and 2.40 and 2.60 mV
+       in both orders, and missing or garbled figures, which must fail.
+   * - L8
+     - held_copy_errors, the write time and Twl were printed and never
+       judged, and the held write was followed only by reads.
+     - medium
+     - Rows held_copy_errors (0), flip_ratio (cell flip time over half of
+       Twl, at most 1.0 at slow and sf) and strike_stretch (struck writes
+       with the word line closed while hold is high for over Twl). The held
+       write is followed by a write and read-back of another word.
+     - write_strike and write_strike_copy; the planted fault that cuts hold
+       from wl_en and wen fails strike_stretch.
+   * - L9
+     - The start-up bench held rst_n low for the whole run, and every window
+       is gated by rst_n, so it could not fail. Release into calibration was
+       never run, and cal rose two edges after release and fell at the done
+       edge while clk was high.
+     - medium
+     - The logic holds cal high from reset and moves it only at a falling
+       clock edge. The bench ramps the supply under reset, releases it and
+       runs through calibration into two reads, with the threshold at 20 %
+       of the supply from the end of the ramp.
+     - startup bench at every corner (early enables, runt pulses, latches
+       and alarm off the rails); tests/test_macro_benches.py runs its
+       control block on made-up waveforms with one fault of each kind;
+       tests/test_sa_cal.py and the Icarus reset test check cal in reset
+       and its fall at the falling edge.
+   * - L10
+     - The leakage figure came from a .meas card, which is not a vector in
+       the control block, and the logic's output buffers sat on the macro's
+       supply.
+     - low
+     - A meas command after run, and the logic's buffers on a supply of
+       their own.
+     - leakage bench at fast (stretch row).
+   * - L11
+     - At slow cold the sparse solver's default pivot threshold ordered the
+       matrix with 55 times the fill-in, so no whole-macro deck finished, and
+       the co-simulated logic forced trtol to 1.
+     - high
+     - pivtol=1e-30 and set xtrtol=7 in the sign-off configuration, after a
+       comparison with a trtol 1, reltol 1e-4 reference run (design notes).
+     - The access bench at typical under both settings; the CPU time of the
+       macro bench at every corner in the README, from the CI run.
+   * - L12
+     - The README's results mixed several commits and a slice bench.
+     - low
+     - Every figure in the results table comes from one `signoff run` of one
+       commit, and each recorded make-target run is named beside its
+       figures.
+     - README results table against that run's table.
