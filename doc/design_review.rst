@@ -85,7 +85,7 @@ is not built yet says so, and its part stands on the pending list.
        and fails the run. write_strike prints how many strikes made the copies
        disagree, held to at least one by the project row
        strike_disagreement. The planted fault that cuts hold from wl_en and
-       wen is not built yet (pending).
+       wen must fail strike_stretch.
      - Row strike_disagreement; tests of the bench scripts with garbled
        input.
    * - R7
