@@ -69,3 +69,8 @@ write-strike-sweep: all
 .PHONY: crossings
 crossings: all
 	signoff sim signoff/regfile.toml hold_strike write_strike trim startup access --corner fast --at vdd=1.08 --samples 2 --out build/crossings
+
+# The macro bench with seeded mismatch at every corner.
+.PHONY: macro-mismatch
+macro-mismatch: all
+	signoff sim signoff/sweeps/macro_mismatch.toml macro --out build/macro_mismatch

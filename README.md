@@ -60,23 +60,33 @@ A core that sees alarm high writes the word again.
 
 ## 3 Operation
 
-A read opens the addressed word line for one pulse of the word-line chain
-(about 1 ns at typical), and the sense amplifiers fire at the chain's fourth
-stage. Each amplifier's decision is held in its SR latch, and the C-element of
-the bit passes the value to dout only when both amplifiers agree. A write
-drives both bit-line pairs from the two data copies while the word line is
-open. The holding block compares the copies on the bit lines inside an alarm
-window that opens once the drivers have settled and closes about 0.8 ns after
-the pulse. A disagreement holds the word line and the drivers on until one
-chain delay after it ends, and every window closes at the falling clock edge.
+A read opens the addressed word line at the rising clock edge. Sense enable
+has its own timing path, a quarter-size copy of the word-line enable gate and
+four gates, with a two-inverter buffer in each sense pair, and fires once the
+split has grown to about 150 mV at slow. The read's word line closes once
+sense enable has risen, so the cell stops discharging the low line. Each
+amplifier's decision is held in its SR latch, and the C-element of the bit
+passes the value to dout only when both amplifiers agree.
 
-Calibration starts at the release of rst_n. The logic holds cal high for 23
-cycles, during which every cycle is a calibration read: precharge off, word
-line closed, the equaliser on for one pulse, then sense enable two gate delays
-after the equaliser opens. The logic searches all 16 amplifiers together, a
-sign and then four magnitude bits from the most significant, each step one
-discarded and three counted decisions with a majority vote, with the half unit
-on the side opposite the trim so that the search rounds.
+A write drives both bit-line pairs from the two data copies for one
+word-line pulse (Twl). The holding block compares the copies on the bit lines
+inside an alarm window that opens two fast gates after the clock edge, ahead
+of the write enable, and closes about 0.8 ns after the pulse or at the
+falling clock edge. A disagreement holds the word line and the drivers on
+until one chain delay after it ends, and sets a latch that is registered
+onto the alarm pin for the next cycle.
+
+Calibration starts at the release of rst_n. The logic holds cal high from
+reset and moves it only at a falling clock edge, so every window sees a
+steady cal. Each calibration cycle holds the precharge on while word 0 opens
+with the equaliser on, then releases the precharge for about a read's
+discharge time, so that both lines of every pair fall together to the read's
+common mode. The word line closes, the equaliser opens and sense enable
+fires. The logic searches all 16 amplifiers together, a sign and then four
+magnitude bits from the most significant, each step one discarded and three
+counted decisions with a majority vote, with the half unit on the side
+opposite the trim so that the search rounds. cal_done rises 23 cycles after
+reset release.
 
 ## 4 Results
 
