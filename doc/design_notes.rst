@@ -355,6 +355,17 @@ Twl, counted two correct writes there. Without the fault the longest such
 time was 0.72 ns at slow, 0.38 ns at fast and 0.49 ns at fs. With the fault
 eight writes at slow stayed closed for 2.41 ns to 2.47 ns.
 
+2.6 Write enable behind the word line
+-------------------------------------
+
+wen drives 16 write drivers, about 60 um of gate, from a 1 um by 2 um
+inverter, and at slow it rose 0.16 ns after the word line, so the cell flipped
+0.71 ns after the word line against half of Twl, 0.66 ns (flip ratio 1.08).
+The wen inverter is now 3 um by 6 um and its NAND 1.0 um by 1.2 um. The flip
+ratio then fell to 0.60 at slow and 0.54 at sf, and the missed alarms of the
+specified strikes to 2 at slow and 2 at sf (signoff sim of write_strike at
+slow and sf, schematic).
+
 3 Read path at the small split
 ==============================
 
@@ -433,7 +444,14 @@ One sample at slow has a step of 2.05 mV and a range of 29.9 mV, under the
 30 mV limit, while the largest step at slow is 2.36 mV. The range is about
 14.6 steps in every sample, so the smallest step must reach 2.06 mV while the
 largest stays under 2.5 mV, a window of 0.5 % to 5.9 % of growth. The unit
-was widened from 0.40 um to 0.41 um.
+was widened from 0.40 um to 0.41 um. With 10 samples the unit of 0.41 um gave a step of
+2.01 mV to 2.45 mV and a range of 30.1 mV to 35.6 mV at slow, and a step of
+2.17 mV to 2.53 mV and a range of 32.4 mV to 37.3 mV at sf (signoff sim of the
+trim bench at slow and sf, schematic). One sample at sf is 0.03 mV above the
+2.5 mV limit. The step varies by about 25 % over the samples of slow and sf
+together, as much as the window from 2.0 mV (where 15 steps reach 30 mV) to
+2.5 mV, so no unit width meets both rows in every sample. A step that
+varies less with mismatch is needed.
 
 3.2 Least split at sense enable
 -------------------------------
