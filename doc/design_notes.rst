@@ -559,3 +559,15 @@ Unresolved decisions in the offset measurement
    the bench stopped on a half level. The bench now evaluates for 3.5 ns and
    samples at 3.3 ns. A read never senses near the
    flip point, since its split is over 25 times the residual.
+
+1.17 Trims-at-zero benches held in calibration
+----------------------------------------------
+
+The access and power benches hold the calibration logic in reset, so that
+every trim stays at zero and the 27 calibration cycles are skipped. Once the
+logic held cal high from reset (section 1.16), every cycle of those benches
+became a calibration read: writes were blocked and the access bench at slow
+read 16 and 12 wrong bits at -40 C and 85 C with no dout edge to time (first
+CI run of the merged read and write paths). The two benches now leave the
+logic's cal output unconnected and pull the macro's cal low through 200 ohm,
+as after calibration.

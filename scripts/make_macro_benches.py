@@ -101,13 +101,16 @@ def instances(calibrate=True, logic_supply="supply"):
     codes = code_ports()
     macro = (["clk", "rst_n", "we"] + bus("addr", 4) + bus("din", BITS) + bus("dout", BITS) + ["alarm", "cal"]
              + codes + bus("dec", AMPLIFIERS) + ["supply", "vss", "regfile"])
-    logic = ["clk", "rst_n" if calibrate else "logic_rst_n"] + bus("dec", AMPLIFIERS) + ["cal", "cal_done"] + codes + [logic_supply, "vss", "sa_cal_io"]
+    logic = ["clk", "rst_n" if calibrate else "logic_rst_n"] + bus("dec", AMPLIFIERS) + ["cal" if calibrate else "logic_cal", "cal_done"] + codes + [logic_supply, "vss", "sa_cal_io"]
     lines = ["* ----------------------------------------------------------------------------",
              "* Macro and calibration logic",
              "* ----------------------------------------------------------------------------",
              wrap(macro, "XRF"), wrap(logic, "XCAL"), ""]
     if not calibrate:
-        lines += ["* the logic is held in reset, so every trim stays at zero", "RLRST logic_rst_n 0 200", ""]
+        lines += ["* The logic is held in reset, so every trim stays at zero. Its cal output is",
+                  "* high in reset, so the macro's cal is pulled low here instead, as after",
+                  "* calibration.",
+                  "RLRST logic_rst_n 0 200", "RCAL cal 0 200", ""]
     lines += [
              "* outputs loaded by 20 fF of wire and a core gate, on the core's own supply",
              "VDDCORE vdd_core 0 {vdd}"]

@@ -130,11 +130,11 @@ The design files are listed below.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; dice_array.spice and regfile.spice are typed by scripts/make_array.py |
 | rtl/ | the calibration logic sa_cal and its d_cosim wrapper |
-| benches/ | ngspice testbenches; macro, access, power, startup and leakage are typed by scripts/make_macro_benches.py |
+| benches/ | ngspice testbenches; macro, access, power, startup and leakage are typed by scripts/make_macro_benches.py, write_strike, write_strike_copy and write_quiet by scripts/make_write_strike.py |
 | scripts/ | the netlist and bench scripts and the trim search |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits and the pending list; signoff/sweeps/ holds the configuration of a recorded sweep that CI does not run |
 | doc/ | the design review table and the design notes |
-| tests/ | pytest tests of the scripts and the logic, with their inputs in tests/cases/ |
+| tests/ | pytest tests of the scripts and the logic, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## 6 Use
 
@@ -157,3 +157,9 @@ numpy, scipy and pytest from PyPI) and checks for the tools of the machine image
 (ngspice, Verilator, Icarus Verilog, signoff and the IHP kit). Both targets
 build the calibration logic from source with Verilator first. CI runs
 `.ci/run`, which calls `make setup test`.
+
+Three longer runs are make targets whose results are recorded here, failures
+too: `make write-strike-sweep` (write strikes with onsets in 50 ps steps at
+slow and sf), `make crossings` (each block's shortest bench at fast, 1.08 V,
+85 C) and `make macro-mismatch` (the macro bench with seeded mismatch at every
+corner). The last two have not been run yet.
