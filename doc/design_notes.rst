@@ -569,5 +569,9 @@ logic held cal high from reset (section 1.16), every cycle of those benches
 became a calibration read: writes were blocked and the access bench at slow
 read 16 and 12 wrong bits at -40 C and 85 C with no dout edge to time (first
 CI run of the merged read and write paths). The two benches now leave the
-logic's cal output unconnected and pull the macro's cal low through 200 ohm,
-as after calibration.
+logic's cal output unconnected and drive the macro's cal through 200 ohm from
+the bench. A first version held cal low from time zero, and the access bench
+at slow and -40 C then stopped at 7.4 ns, during power-up, with 'Timestep too
+small'. cal now follows what the logic does: high with the supply and through
+reset, and low from the falling edge after release, as if calibration had
+ended there.

@@ -107,10 +107,14 @@ def instances(calibrate=True, logic_supply="supply"):
              "* ----------------------------------------------------------------------------",
              wrap(macro, "XRF"), wrap(logic, "XCAL"), ""]
     if not calibrate:
-        lines += ["* The logic is held in reset, so every trim stays at zero. Its cal output is",
-                  "* high in reset, so the macro's cal is pulled low here instead, as after",
-                  "* calibration.",
-                  "RLRST logic_rst_n 0 200", "RCAL cal 0 200", ""]
+        # cal follows the logic: high with the supply and through reset, low from
+        # the falling edge after release, as if calibration had ended there.
+        release = edge(RESET_CYCLES) + HIGH + 1.0
+        lines += ["* The logic is held in reset, so every trim stays at zero. Its cal output",
+                  "* would then stay high, so the macro's cal comes from the bench instead.",
+                  "RLRST logic_rst_n 0 200",
+                  f"VCAL cal_src 0 pwl(0 0 {RAMP:g}n {{vdd}} {release + 1.0:.4g}n {{vdd}} {release + 1.0 + EDGE / 0.8:.4g}n 0)",
+                  "RCAL cal_src cal 200", ""]
     lines += [
              "* outputs loaded by 20 fF of wire and a core gate, on the core's own supply",
              "VDDCORE vdd_core 0 {vdd}"]
