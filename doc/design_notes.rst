@@ -575,3 +575,14 @@ at slow and -40 C then stopped at 7.4 ns, during power-up, with 'Timestep too
 small'. cal now follows what the logic does: high with the supply and through
 reset, and low from the falling edge after release, as if calibration had
 ended there.
+
+1.18 Supply ramp at sf
+----------------------
+
+In the first CI run of the merged read and write paths the macro bench at sf
+stopped at 4.9 ns, near the end of the 5 ns supply ramp, with 'Timestep too
+small'. The same deck cut to 15 ns stopped at the same point with xtrtol=7 and
+gear, and ran through with trap, or with gear and a 10 ns ramp. Every
+whole-macro bench now ramps the supply over 10 ns, and the first 25 ns of the
+macro deck at all five corners and of the access deck at slow and -40 C ran
+through with it (truncated copies of the CI decks, schematic).

@@ -17,7 +17,7 @@ from make_array import bus, code_ports, wrap
 PERIOD = 10.0           # ns, 100 MHz
 HIGH = 5.0              # ns
 EDGE = 0.08             # ns, 10-90 of clock and data
-RAMP = 5.0              # ns, supply ramp from 0 V at the start of a run
+RAMP = 10.0             # ns, supply ramp from 0 V at the start of a run
 FIRST_EDGE = 11.0       # ns, first rising clock edge, once the supply is up
 RESET_CYCLES = 2        # reset low through these edges
 CAL_CYCLES = 27         # cycles left for calibration before the first access
