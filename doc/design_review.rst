@@ -118,9 +118,12 @@ is not built yet says so, and its part stands on the pending list.
        one-bit slice with 0.3 ns onset steps (the 50 ps sweep is the make
        target write-strike-sweep), and the access and power benches run
        with the trims at zero. The macro bench still costs about 84 CPU
-       minutes at typical, more than the plan's 20, so the finding is open.
-     - The macro bench at typical took 5,034 s of analysis on one core. A
-       whole CI run was not timed yet (pending).
+       minutes at typical, more than the plan's 20. pivtol=1e-30 and
+       xtrtol=7 (L11) bring every corner to about the cost of typical.
+     - The macro bench took about 3,400 s of analysis a corner after the
+       read path was rebuilt (README). A whole CI run, estimated from the
+       bench times, is about 900 CPU
+       minutes, over the 30-minute aim on 8 cores, so the finding is open.
    * - S1
      - A strike flips a data-copy register during a write. Nothing reloads it
        in that cycle, so the drivers hold the two pairs apart until the
@@ -281,4 +284,7 @@ L12). Each is kept below in the same form as section 1.
      - Every figure in the results table comes from one `signoff run` of one
        commit, and each recorded make-target run is named beside its
        figures.
-     - README results table against that run's table.
+     - README results table against that run's table. Open: the first CI
+       run of the merged paths found two bench faults (design notes,
+       sections 1.17 and 1.18), so the table still names the bench runs
+       beside its figures.
