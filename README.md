@@ -91,36 +91,40 @@ reset release.
 ## 4 Results
 
 Every figure below is from ngspice on the schematic netlists (estimated wire
-loads, no layout), with the kit's sg13_lv models. The run that made each is
-named beside it: the first macro run is `signoff sim signoff/regfile.toml
-macro --corner typ` on commit 3835c68, whose calibration read still opened
-word 0 (design notes, section 1.7); the full run is `signoff run
-signoff/regfile.toml` on commit deb8e96, before the supply ramp of section 1.9. The full list of open rows, with their figures and reasons,
-is `signoff/pending`.
+loads, no layout), with the kit's sg13_lv models. Most come from the first
+`signoff run signoff/regfile.toml` of the merged read and write paths, run by
+`.ci/run` on a clean clone of commit 6db304e (the CI run). That run also found
+two faults of the benches, not of the circuits: the access and power benches
+held the macro in calibration, and the macro bench at sf stopped during its
+5 ns supply ramp (design notes, sections 1.17 and 1.18). The circuits have not
+changed since 6db304e. The benches were mended, and the figures that they
+give are from `signoff sim` runs of the mended benches, named in the last
+column. The open rows, with their figures and reasons, are in
+`signoff/pending`.
 
 | figure | limit | result | corners | run |
 |---|---|---|---|---|
-| write-read errors, checkerboard and inverse | 0 | 0 | typ | first macro run |
-| calibration cycles from reset release | at most 40 | 23 | typ | first macro run |
-| read access, clock pin to dout | at most 4.0 ns | 3.31 ns at 85 C; -40 C not finished | slow | full run |
-| residual offset after trim | at most 4 mV | 4.28 mV (unmet) | typ, fast | full run, 10 samples |
-| offset before trim (reported) | none | 11.0 mV | fast | full run, 10 samples |
-| trim step | 1.5 mV to 2.5 mV | 1.27 mV (unmet) | slow | full run, 10 samples |
-| trim range | at least 30 mV | 18.3 mV (unmet) | slow | full run, 10 samples |
-| upsets after a 200 uA strike in hold | 0 | 0 | all five | full run |
-| supply current, 100 MHz, trims at zero | at most 0.6 mA | 0.371 mA | typ | full run |
-| stray enables after power-up in reset | 0 | 0 at typ, fast, fs; 2 at sf with the first bench (design notes, section 1.11); slow not finished | | full run |
-| alarms in unstruck writes (project row) | 0 | 0 | typ | first macro run |
-| write errors, strike on a data copy (schematic) | 0 | 0; missed alarms 4 at slow (unmet) | typ, slow, sf | write_strike, 0.3 ns onset steps, committed deck |
+| write-read errors, checkerboard and inverse | 0 | 0 | typ, slow, fast, fs | CI run |
+| calibration cycles from reset release | at most 40 | 23 | typ, slow, fast, fs | CI run |
+| alarms in unstruck writes, macro (project row) | 0 | 0 | typ, slow, fast, fs | CI run |
+| read access, clock pin to dout | at most 4.0 ns | 2.344 ns at -40 C, 2.325 ns at 85 C | slow | signoff sim access, slow, commit 08a88ea |
+| least split at sense enable (project rows) | 28 mV to 200 mV | 140 mV at 85 C, 157 mV at -40 C | slow | signoff sim access, slow, commit 08a88ea |
+| common-mode drop at sense enable (project row) | at most 80 mV | 40 mV to 58 mV | slow | signoff sim access, slow, commit 08a88ea |
+| residual offset after trim | at most 4 mV | 0.12 mV to 2.20 mV | all five | CI run, 10 samples |
+| offset before trim (reported) | none | 1.3 mV to 20.0 mV | all five | CI run, 10 samples |
+| trim step | 1.5 mV to 2.5 mV | 2.05 mV to 2.48 mV at slow, 2.18 mV to 2.53 mV at sf (unmet) | slow, sf | CI run, 10 samples |
+| trim range | at least 30 mV | 30.3 mV at slow, 32.2 mV at sf, 43.8 mV and more elsewhere | all five | CI run, 10 samples |
+| upsets after a 200 uA strike in hold | 0 | 0 | all five | CI run |
+| write errors, 100 uA strike on a copy's driver and lines | 0 | 0 | typ, slow, fast, sf | CI run |
+| missed alarms of those strikes | 0 | 4 at typ, 2 at slow, 2 at sf, 0 at fast (unmet) | typ, slow, fast, sf | CI run |
+| cell flip time over half of Twl (project row) | at most 1.0 | 0.60 at slow, 0.54 at sf | slow, sf | CI run |
 
-The CPU time of the macro bench at typical was 5,034 s of ngspice analysis on
-one core (first macro run). In the full run, with more benches than cores, no
-corner of the macro bench finished within its 90-minute limit, so the
-calibration read of section 3 has not yet been through a whole macro run. One
-whole CI run on 8 cores has not been timed; the whole-macro benches at the
-slow corner run about ten times slower than at typical (design notes, section
-1.12), so CI does not yet fit its time.
-
+The macro bench took 3,167 s (typ), 3,272 s (slow), 3,370 s (fast) and
+3,384 s (fs) of ngspice analysis on one core each in the CI run, so the slow
+corner now costs the same as typical. Its run at sf with the mended ramp has
+not finished yet. The CI run on 8 cores is estimated at about 900 CPU minutes
+in all, which is over the 30-minute aim, and its wall time was not yet
+recorded.
 
 ## 5 Files
 
