@@ -115,8 +115,8 @@ column. The open rows, with their figures and reasons, are in
 | trim step | 1.5 mV to 2.5 mV | 2.05 mV to 2.48 mV at slow, 2.18 mV to 2.53 mV at sf (unmet) | slow, sf | CI run, 10 samples |
 | trim range | at least 30 mV | 30.3 mV at slow, 32.2 mV at sf, 43.8 mV and more elsewhere | all five | CI run, 10 samples |
 | upsets after a 200 uA strike in hold | 0 | 0 | all five | CI run |
-| write errors, 100 uA strike on a copy's driver and lines | 0 | 0 | typ, slow, fast, sf | CI run |
-| missed alarms of those strikes | 0 | 4 at typ, 2 at slow, 2 at sf, 0 at fast (unmet) | typ, slow, fast, sf | CI run |
+| write errors, 100 uA strike on a copy's driver and lines | 0 | 0 | all five | CI run |
+| missed alarms of those strikes | 0 | 4 at typ, 2 at slow, 2 at sf, 0 at fast and fs (unmet) | all five | CI run |
 | cell flip time over half of Twl (project row) | at most 1.0 | 0.60 at slow, 0.54 at sf | slow, sf | CI run |
 
 The macro bench took 3,167 s (typ), 3,272 s (slow), 3,370 s (fast) and
