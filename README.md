@@ -118,6 +118,11 @@ column. The open rows, with their figures and reasons, are in
 | write errors, 100 uA strike on a copy's driver and lines | 0 | 0 | all five | CI run |
 | missed alarms of those strikes | 0 | 4 at typ, 2 at slow, 2 at sf, 0 at fast and fs (unmet) | all five | CI run |
 | cell flip time over half of Twl (project row) | at most 1.0 | 0.60 at slow, 0.54 at sf | slow, sf | CI run |
+| write errors and missed alarms, strikes on a copy latch | 0 | 0 errors; 1 missed alarm at typ on a strike of four times the charge (unmet) | all five | CI run |
+| copy held wrong for a cycle, then another word written and read | 0 | 0 | all five | CI run |
+| supply current, 100 MHz, trims at zero | at most 0.6 mA | 0.357 mA | typ | signoff sim power, typ, commit 08a88ea |
+| stray enables, runt pulses and mid-rail nodes through power-up and calibration | 0 | 0 | slow, sf (commit 08a88ea); typ, slow (CI run, 5 ns ramp) | signoff sim startup |
+| standby leakage a bit (stretch) | at most 4 nA | 17.2 nA (unmet, stretch) | fast | signoff sim leakage, fast, commit 4494471 |
 
 The macro bench took 3,167 s (typ), 3,272 s (slow), 3,370 s (fast) and
 3,384 s (fs) of ngspice analysis on one core each in the CI run, so the slow
