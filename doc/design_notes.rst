@@ -585,4 +585,7 @@ small'. The same deck cut to 15 ns stopped at the same point with xtrtol=7 and
 gear, and ran through with trap, or with gear and a 10 ns ramp. Every
 whole-macro bench now ramps the supply over 10 ns, and the first 25 ns of the
 macro deck at all five corners and of the access deck at slow and -40 C ran
-through with it (truncated copies of the CI decks, schematic).
+through with it (truncated copies of the CI decks, schematic). The same run lost one
+trim sample at sf, whose read slice stopped at 3.7 ns of its 5 ns ramp with
+'Timestep too small' on clk. The read slice of the trim bench now ramps over
+10 ns and releases reset at 10.5 ns, before its first clock edge at 11 ns.

@@ -43,9 +43,9 @@ WORDS = 16
 # half the supply.
 SLICE_PERIOD = 10e-9
 SLICE_HIGH = 5e-9
-SLICE_RAMP = 5e-9
+SLICE_RAMP = 10e-9
 SLICE_FIRST_EDGE = 11e-9
-SLICE_RELEASE = 8e-9
+SLICE_RELEASE = 10.5e-9
 SLICE_SOURCE = 200
 SLICE_STEP = "100p"
 WORD_LINE_LOAD = "19f"  # wire and the other seven cells of a word

@@ -96,8 +96,10 @@ loads, no layout), with the kit's sg13_lv models. Most come from the first
 `.ci/run` on a clean clone of commit 6db304e (the CI run). That run also found
 two faults of the benches, not of the circuits: the access and power benches
 held the macro in calibration, and the macro bench at sf stopped during its
-5 ns supply ramp (design notes, sections 1.17 and 1.18). The circuits have not
-changed since 6db304e. The benches were mended, and the figures that they
+5 ns supply ramp (design notes, sections 1.17 and 1.18). The CI run ended with its
+spec check failed on those benches and on one trim sample at sf whose read
+slice stopped during its supply ramp. The circuits have not changed since
+6db304e. The benches were mended, and the figures that they
 give are from `signoff sim` runs of the mended benches, named in the last
 column. The open rows, with their figures and reasons, are in
 `signoff/pending`.
