@@ -115,6 +115,7 @@ column. The open rows, with their figures and reasons, are in
 | residual offset after trim | at most 4 mV | 0.12 mV to 2.20 mV | all five | CI run, 10 samples |
 | offset before trim (reported) | none | 1.3 mV to 20.0 mV | all five | CI run, 10 samples |
 | trim step | 1.5 mV to 2.5 mV | 2.05 mV to 2.48 mV at slow, 2.18 mV to 2.53 mV at sf (unmet) | slow, sf | CI run, 10 samples |
+| trim step after the read slice got the 10 ns ramp | 1.5 mV to 2.5 mV | 2.18 mV to 2.59 mV at sf, 3 samples over (unmet) | sf | signoff sim trim, sf, 10 samples |
 | trim range | at least 30 mV | 30.3 mV at slow, 32.2 mV at sf, 43.8 mV and more elsewhere | all five | CI run, 10 samples |
 | upsets after a 200 uA strike in hold | 0 | 0 | all five | CI run |
 | write errors, 100 uA strike on a copy's driver and lines | 0 | 0 | all five | CI run |
