@@ -73,4 +73,4 @@ crossings: all
 # The macro bench with seeded mismatch at every corner.
 .PHONY: macro-mismatch
 macro-mismatch: all
-	signoff sim signoff/sweeps/macro_mismatch.toml macro --out build/macro_mismatch
+	signoff sim signoff/sweeps/macro_mismatch.toml macro_mismatch --out build/macro_mismatch

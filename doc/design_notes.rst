@@ -366,6 +366,78 @@ ratio then fell to 0.60 at slow and 0.54 at sf, and the missed alarms of the
 specified strikes to 2 at slow and 2 at sf (signoff sim of write_strike at
 slow and sf, schematic).
 
+2.7 Two-threshold comparator, tried and reverted (strike_alarm, attempt 3)
+--------------------------------------------------------------------------
+
+The input inverters of the comparator (0.3 um n, 1.6 um p) switch at 0.67 V
+at typ, 0.57 V at slow, 0.77 V at fast, 0.62 V at sf and 0.72 V at fs (DC
+sweep of the inverter alone), all above half the supply. A high line that
+sags is seen, but a low line pushed up by a strike is not seen until it
+passes that level, so copies more than vdd/2 apart through a rising line
+were never flagged. Attempt 3 gave every line pair a second comparator whose
+input inverters switch low (2.4 um n, 0.3 um p: 0.47 V at typ, 0.47 V at
+slow), made the first one switch higher (0.3 um n, 2.4 um p: 0.69 V at typ,
+0.58 V at slow), and gated the two ORs into the alarm through one OAI21
+stage. The holding block alone, with one line of pair 1 moved by an ideal
+ramp while every other line held still (ngspice, 5 ps steps, schematic),
+raised hold in these cases (H: hold, -: none):
+
+========== ============ ============ ============ ============ ============
+corner     rise to      rise to      fall to      fall to      fall to
+           0.55 vdd     0.6 vdd      0.45 vdd     0.5 vdd      0.4 vdd
+           for 200 ps   for 200 ps   for 200 ps   for 400 ps   for 400 ps
+========== ============ ============ ============ ============ ============
+typ        - / H        - / H        H / H        H / H        H / H
+slow       - / -        - / -        - / -        - / -        - / H
+fast       - / H        - / H        H / H        H / H        H / H
+sf         - / -        - / H        - / H        - / H        H / H
+fs         - / H        - / H        H / H        H / H        H / H
+========== ============ ============ ============ ============ ============
+
+(first: the comparator as built; second: attempt 3.) In the clean-clone CI
+run of commit 6da8521 the comparator as built missed these specified
+strikes (write_strike, schematic); every write was correct:
+
+========== ====================================== ============ ============
+corner     struck node, pulled toward vss          onset (ns)   apart (V)
+========== ====================================== ============ ============
+typ        bl10, blb10                             0.5          0.667
+typ        pull-down predrivers pd, pdb            0.8          0.837, 0.841
+slow       bl10, blb10                             1.1          0.586, 0.583
+sf         bl10, blb10                             0.8          0.616
+========== ====================================== ============ ============
+
+The write_strike bench with attempt 3 (signoff sim at typ and slow,
+schematic) flagged the two bit-line strikes at typ but still missed 2 at typ
+and 2 at slow. At typ both misses were strikes on a pull-down predriver at
+onset 0.8 ns that made copy 1's falling line lag copy 2's by about 60 ps at
+the switching levels, 0.77 V apart at most. A rerun of one of them with a
+20 ps maximum step missed it too, so the miss is not an effect of the
+bench's 0.5 ns step. At slow both misses were strikes on a copy-1 bit line
+at onset 0.8 ns that left the lines 0.598 V apart. write_quiet with ten
+seeded-mismatch samples at typ, slow and fs (and one at fast) raised no
+false alarm with attempt 3; the skew was at most 28.4 ps and the OR peaked at
+1.4% of vdd.
+
+Attempt 3 was reverted. It did not meet the row, and the sixteen added
+comparators made the slice benches slower: write_strike took 2,193 s at typ
+against 1,542 s for the comparator as built under the same load (42% more),
+and write_quiet 17% more. write_strike runs ten times in CI (five corners
+and the hold fault at five corners), and the CI run of commit 6da8521
+already took 6,970 s of the 7,200 s limit.
+
+Why the row stays out of reach with this structure: at slow (ss, 1.08 V,
+-40 C) an n device of 1 um by 0.13 um carries 2.5 uA at a gate voltage of
+0.54 V and 230 uA at 1.08 V (DC sweep), so a line just past half the
+supply drives the comparator's first inverter with about 1% of its full
+current. A sag to 0.5 vdd held for 2.5 ns raised hold only after about 2.5
+ns. A disagreement that ends within a few hundred picoseconds at mid-rail
+cannot be resolved there by static gates on the lines, and at typ the
+comparator must also pass the 15 ps to 28 ps skew of unstruck writes while
+flagging a 60 ps lag. A comparator that senses the difference of the two
+lines at a bias, rather than each line against a fixed level, is the next
+structure to try; it is not built.
+
 3 Read path at the small split
 ==============================
 
@@ -589,3 +661,14 @@ through with it (truncated copies of the CI decks, schematic). The same run lost
 trim sample at sf, whose read slice stopped at 3.7 ns of its 5 ns ramp with
 'Timestep too small' on clk. The read slice of the trim bench now ramps over
 10 ns and releases reset at 10.5 ns, before its first clock edge at 11 ns.
+
+1.19 Macro-mismatch sweep that ran the nominal rows
+---------------------------------------------------
+
+`make macro-mismatch` ran `signoff sim` of the bench named macro on a
+configuration that includes signoff/regfile.toml, so it started the macro's
+nominal rows at all five corners (about 55 CPU minutes each) before any
+sampled run. The sweep's configuration now gives the same deck a bench name
+of its own, macro_mismatch, whose only rows are the two sampled ones, and the
+make target runs that bench. signoff asks for at least two samples in a
+sampled row, so the sweep keeps two a corner.

@@ -216,8 +216,11 @@ L12). Each is kept below in the same form as section 1.
        copy-to-copy skew of seeded-mismatch writes (77 ps at slow).
      - write_strike at all five corners with onsets from before wen to past
        the window; write_quiet with 10 seeded samples at every corner (rows
-       no_false_alarm_mismatch, copy_skew, comparator_peak). Alarms are still
-       missed at slow, sf and fs (pending).
+       no_false_alarm_mismatch, copy_skew, comparator_peak). In the
+       clean-clone CI run of commit 6da8521 alarms were still missed at typ,
+       slow and sf; a third attempt with two comparators a line pair was
+       tried and reverted (design notes, section 2.7), and strike_alarm
+       stays on pending after three attempts.
    * - L6
      - The specified 100 uA strike went only to nodes hardened against it,
        so it never made the copies disagree.
@@ -284,7 +287,7 @@ L12). Each is kept below in the same form as section 1.
      - Every figure in the results table comes from one `signoff run` of one
        commit, and each recorded make-target run is named beside its
        figures.
-     - README results table against that run's table. Open: the first CI
-       run of the merged paths found two bench faults (design notes,
-       sections 1.17 and 1.18), so the table still names the bench runs
-       beside its figures.
+     - README results table against the clean-clone CI run of commit
+       6da8521, from which every figure of the table comes; the two sweeps
+       (macro with seeded mismatch, crossings) are named beside their own
+       figures.

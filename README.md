@@ -91,48 +91,76 @@ reset release.
 ## 4 Results
 
 Every figure below is from ngspice on the schematic netlists (estimated wire
-loads, no layout), with the kit's sg13_lv models. Most come from the first
-`signoff run signoff/regfile.toml` of the merged read and write paths, run by
-`.ci/run` on a clean clone of commit 6db304e (the CI run). That run also found
-two faults of the benches, not of the circuits: the access and power benches
-held the macro in calibration, and the macro bench at sf stopped during its
-5 ns supply ramp (design notes, sections 1.17 and 1.18). The CI run ended with its
-spec check failed on those benches and on one trim sample at sf whose read
-slice stopped during its supply ramp. The circuits have not changed since
-6db304e. The benches were mended, and the figures that they
-give are from `signoff sim` runs of the mended benches, named in the last
-column. The open rows, with their figures and reasons, are in
-`signoff/pending`.
+loads, no layout), with the kit's sg13_lv models, and all of them come from
+one run: `.ci/run` on a clean clone of commit 6da8521 on this machine, whose
+`signoff run signoff/regfile.toml` ended SIGNOFF OPEN with its spec check at
+20 of 29 items passed (the CI run). The open rows, with their figures and
+reasons, are in `signoff/pending`.
 
-| figure | limit | result | corners | run |
-|---|---|---|---|---|
-| write-read errors, checkerboard and inverse | 0 | 0 | typ, slow, fast, fs | CI run |
-| calibration cycles from reset release | at most 40 | 23 | typ, slow, fast, fs | CI run |
-| alarms in unstruck writes, macro (project row) | 0 | 0 | typ, slow, fast, fs | CI run |
-| read access, clock pin to dout | at most 4.0 ns | 2.344 ns at -40 C, 2.325 ns at 85 C | slow | signoff sim access, slow, commit 08a88ea |
-| least split at sense enable (project rows) | 28 mV to 200 mV | 140 mV at 85 C, 157 mV at -40 C | slow | signoff sim access, slow, commit 08a88ea |
-| common-mode drop at sense enable (project row) | at most 80 mV | 40 mV to 58 mV | slow | signoff sim access, slow, commit 08a88ea |
-| residual offset after trim | at most 4 mV | 0.12 mV to 2.20 mV | all five | CI run, 10 samples |
-| offset before trim (reported) | none | 1.3 mV to 20.0 mV | all five | CI run, 10 samples |
-| trim step | 1.5 mV to 2.5 mV | 2.05 mV to 2.48 mV at slow, 2.18 mV to 2.53 mV at sf (unmet) | slow, sf | CI run, 10 samples |
-| trim step after the read slice got the 10 ns ramp | 1.5 mV to 2.5 mV | 2.18 mV to 2.59 mV at sf, 3 samples over (unmet) | sf | signoff sim trim, sf, 10 samples |
-| trim range | at least 30 mV | 30.3 mV at slow, 32.2 mV at sf, 43.8 mV and more elsewhere | all five | CI run, 10 samples |
-| upsets after a 200 uA strike in hold | 0 | 0 | all five | CI run |
-| write errors, 100 uA strike on a copy's driver and lines | 0 | 0 | all five | CI run |
-| missed alarms of those strikes | 0 | 4 at typ, 2 at slow, 2 at sf, 0 at fast and fs (unmet) | all five | CI run |
-| cell flip time over half of Twl (project row) | at most 1.0 | 0.60 at slow, 0.54 at sf | slow, sf | CI run |
-| write errors and missed alarms, strikes on a copy latch | 0 | 0 errors; 1 missed alarm at typ on a strike of four times the charge (unmet) | all five | CI run |
-| copy held wrong for a cycle, then another word written and read | 0 | 0 | all five | CI run |
-| supply current, 100 MHz, trims at zero | at most 0.6 mA | 0.357 mA | typ | signoff sim power, typ, commit 08a88ea |
-| stray enables, runt pulses and mid-rail nodes through power-up and calibration | 0 | 0 | slow, sf (commit 08a88ea); typ, slow (CI run, 5 ns ramp) | signoff sim startup |
-| standby leakage a bit (stretch) | at most 4 nA | 17.2 nA (unmet, stretch) | fast | signoff sim leakage, fast, commit 4494471 |
+| figure | limit | result | corners |
+|---|---|---|---|
+| write-read errors, checkerboard and inverse, calibration through the logic | 0 | 0 | all five |
+| calibration cycles from reset release | at most 40 | 23 | all five |
+| alarms in unstruck writes, macro (project row) | 0 | 0 | all five |
+| read access, clock pin to dout | at most 4.0 ns | 2.344 ns at -40 C, 2.325 ns at 85 C | slow |
+| least split at sense enable (project rows) | 28 mV to 200 mV | 157 mV at -40 C, 140 mV at 85 C | slow |
+| common-mode drop at sense enable (project row) | at most 80 mV | 40 mV at -40 C, 58 mV at 85 C | slow |
+| residual offset after trim | at most 4 mV | 0.12 mV to 2.20 mV | all five, 10 samples each |
+| offset before trim (reported) | none | 1.3 mV to 20.0 mV | all five, 10 samples each |
+| trim step | 1.5 mV to 2.5 mV | 2.05 mV to 2.48 mV at slow, 2.18 mV to 2.59 mV at sf (3 samples over, unmet) | slow, sf, 10 samples each |
+| trim range | at least 30 mV | 30.3 mV at slow, 32.4 mV at sf, 43.5 mV and more elsewhere | all five, 10 samples each |
+| upsets after a 200 uA strike in hold | 0 | 0 | all five |
+| write errors, 100 uA strike on a copy's driver and lines | 0 | 0 | all five |
+| strikes that made the copies disagree (project row) | at least 1 | 6 typ, 7 slow, 2 fast, 7 sf, 2 fs | all five |
+| missed alarms of those strikes | 0 | 4 at typ, 2 at slow, 2 at sf, 0 at fast and fs (unmet) | all five |
+| struck writes left unstretched (project row) | 0 | 0 | all five |
+| cell flip time over half of Twl (project row) | at most 1.0 | 0.60 at slow, 0.54 at sf | slow, sf |
+| write errors and missed alarms, strikes on a copy latch | 0 | 0 errors; 1 missed alarm at typ on a strike of four times the charge (unmet) | all five |
+| copy held wrong for a cycle, then another word written and read | 0 | 0 | all five |
+| alarms in unstruck writes, seeded mismatch (project row) | 0 | 0; copy skew at most 27.8 ps, comparator peak at most 1.7% of vdd | all five, 10 samples each |
+| supply current, 100 MHz, trims at zero | at most 0.6 mA | 0.357 mA | typ |
+| stray enables, runt pulses and mid-rail nodes through power-up and calibration | 0 | 0 | all five |
+| standby leakage a bit (stretch) | at most 4 nA | 19.8 nA (unmet, stretch) | fast |
 
-The macro bench took 3,167 s (typ), 3,272 s (slow), 3,370 s (fast) and
-3,384 s (fs) of ngspice analysis on one core each in the CI run, so the slow
-corner now costs the same as typical. Its run at sf with the mended ramp has
-not finished yet. The CI run on 8 cores is estimated at about 900 CPU minutes
-in all, which is over the 30-minute aim, and its wall time was not yet
-recorded.
+The hold fault (tests/faults/cut_hold.patch) failed strike_stretch at every
+corner in the same run, with 2 (typ), 5 (slow), 2 (fast), 5 (sf) and 2 (fs)
+struck writes left with the word line closed while hold was high, and no
+wrong write. The CI run took 9,260 s, but it shared the machine's eight
+cores with other runs of this work (the macro-mismatch sweep, the crossing
+runs and the attempt in design notes, section 2.7), so its times are not
+the CI's own: the macro bench took 3,945 s (typ), 4,027 s (slow), 4,227 s
+(fast), 4,107 s (sf) and 4,100 s (fs) of ngspice analysis there, against
+3,167 s to 3,384 s in the CI run of commit 6db304e. The landing CI run of
+commit 6da8521, as the project's issue tracker records it, took 6,970 s in
+all, under the 120-minute limit and far over the 30-minute aim. The write_strike
+bench runs ten times in it (five corners, and the hold fault at five
+corners), about 1,500 s each.
+
+Two sweeps are too long for CI and are run by make targets; their results
+are below, failures too.
+
+MACRO_MISMATCH_RESULTS
+
+`make crossings` runs each block's shortest bench at the fast corner at the
+low supply, 1.08 V, and 85 C (the access bench at -40 C too), nominal and
+with two seeded-mismatch samples where a row has samples, the crossing that
+the ranges allow beside slow, which is already cold at 1.08 V. Its run on
+commit 6da8521 (`signoff sim`, schematic) gave:
+
+| bench | result at fast, 1.08 V |
+|---|---|
+| access | 1.453 ns at -40 C, 1.461 ns at 85 C, 0 errors; least split 146 mV and 143 mV; common-mode drop 61 mV and 60 mV |
+| trim, 2 samples | residual 0.81 mV and 1.27 mV, step 3.07 mV and 3.11 mV, range 44.9 mV |
+| hold_strike | 0 upsets |
+| write_strike | 0 write errors, 10 disagreements, 2 missed alarms (listed in `signoff/pending`), 0 false alarms, flip ratio 0.38 |
+| startup | 0 stray enables, runt pulses or mid-rail nodes |
+
+CROSSINGS_SAMPLES
+
+The trim step there is above the 2.5 mV of the trim_lsb row, which the
+specification judges at slow and sf only, where the step is least. The two
+missed alarms are the pull-down predriver strikes at onset 0.8 ns that are
+also missed at typ (design notes, section 2.7).
 
 ## 5 Files
 
@@ -174,4 +202,4 @@ Three longer runs are make targets whose results are recorded here, failures
 too: `make write-strike-sweep` (write strikes with onsets in 50 ps steps at
 slow and sf), `make crossings` (each block's shortest bench at fast, 1.08 V,
 85 C) and `make macro-mismatch` (the macro bench with seeded mismatch at every
-corner). The last two have not been run yet.
+corner). Their results are in section 4.
