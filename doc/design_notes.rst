@@ -672,3 +672,20 @@ sampled run. The sweep's configuration now gives the same deck a bench name
 of its own, macro_mismatch, whose only rows are the two sampled ones, and the
 make target runs that bench. signoff asks for at least two samples in a
 sampled row, so the sweep keeps two a corner.
+
+1.20 Calibration word-line pulse short at fast and low supply
+-------------------------------------------------------------
+
+The crossing run (`make crossings`, fast at 1.08 V and 85 C, commit 6da8521,
+schematic) found 23 runt pulses in the start-up bench's first seeded sample:
+in every calibration cycle the calibration read's pulse on wl0 peaked at
+0.75 V to 0.85 V, under 80% of the supply. It peaked at 0.96 V in the
+nominal run there, 0.89 V in the second sample, and at 1.05 V or more at
+the five corners of CI. The calibration read closes word 0 one gate pair
+after st. The likely cause, not yet checked on the waveforms, is that at the
+fast corner that pair closes the line before the word-line driver, slowed by
+the low supply, has brought it to the rail. A line at 0.8 V still opens the
+cell part-way, so the calibration read would discharge the pair less than a
+read does. The fix is a close that waits for
+the word line itself (or more stages in the fast case); it is not made yet
+and the case is listed in signoff/pending.

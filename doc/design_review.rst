@@ -121,9 +121,10 @@ is not built yet says so, and its part stands on the pending list.
        minutes at typical, more than the plan's 20. pivtol=1e-30 and
        xtrtol=7 (L11) bring every corner to about the cost of typical.
      - The macro bench took about 3,400 s of analysis a corner after the
-       read path was rebuilt (README). A whole CI run, estimated from the
-       bench times, is about 900 CPU
-       minutes, over the 30-minute aim on 8 cores, so the finding is open.
+       read path was rebuilt (README). The landing CI run of commit 6da8521
+       took 6,970 s, under the 120-minute limit and far over the 30-minute
+       aim, so the finding is open; write_strike alone runs ten times in it
+       (five corners and the hold fault at five).
    * - S1
      - A strike flips a data-copy register during a write. Nothing reloads it
        in that cycle, so the drivers hold the two pairs apart until the

@@ -155,10 +155,17 @@ commit 6da8521 (`signoff sim`, schematic) gave:
 | write_strike | 0 write errors, 10 disagreements, 2 missed alarms (listed in `signoff/pending`), 0 false alarms, flip ratio 0.38 |
 | startup | 0 stray enables, runt pulses or mid-rail nodes |
 
-CROSSINGS_SAMPLES
+With two seeded-mismatch samples the crossing gave 0 upsets in hold and 0
+write errors with 8 and 10 disagreements and 2 missed alarms in each sample.
+At start-up the second sample had no stray enable, but the first counted 23
+runt pulses: the calibration read's pulse on wl0 peaked at 0.75 V to 0.85 V,
+under 80% of the supply, in every calibration cycle (0.96 V in the nominal
+run there). This failure is listed in `signoff/pending` (design notes,
+section 1.20).
 
 The trim step there is above the 2.5 mV of the trim_lsb row, which the
-specification judges at slow and sf only, where the step is least. The two
+specification judges at slow and sf only, where the step is least; it is
+listed in `signoff/pending` with the crossing's missed alarms. The two
 missed alarms are the pull-down predriver strikes at onset 0.8 ns that are
 also missed at typ (design notes, section 2.7).
 
@@ -198,8 +205,9 @@ numpy, scipy and pytest from PyPI) and checks for the tools of the machine image
 build the calibration logic from source with Verilator first. CI runs
 `.ci/run`, which calls `make setup test`.
 
-Three longer runs are make targets whose results are recorded here, failures
-too: `make write-strike-sweep` (write strikes with onsets in 50 ps steps at
-slow and sf), `make crossings` (each block's shortest bench at fast, 1.08 V,
-85 C) and `make macro-mismatch` (the macro bench with seeded mismatch at every
-corner). Their results are in section 4.
+Three longer runs are make targets: `make write-strike-sweep` (write strikes
+with onsets in 50 ps steps at slow and sf), `make crossings` (each block's
+shortest bench at fast, 1.08 V, 85 C) and `make macro-mismatch` (the macro
+bench with seeded mismatch at every corner). The results of the last two are
+in section 4, failures too; the write-strike sweep has not been run on the
+current circuits, so no result of it is given.
