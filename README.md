@@ -139,7 +139,12 @@ corners), about 1,500 s each.
 Two sweeps are too long for CI and are run by make targets; their results
 are below, failures too.
 
-MACRO_MISMATCH_RESULTS
+`make macro-mismatch` runs the macro bench (calibration through the logic,
+checkerboard and inverse on all 16 words) with two seeded-mismatch samples
+at each of the five corners. Its run on commit 6da8521 (`signoff sim`,
+schematic) gave 0 write-read errors, 23 calibration cycles and 0 alarms in
+unstruck writes in all ten samples, with 3,112 s to 3,965 s of ngspice
+analysis a sample.
 
 `make crossings` runs each block's shortest bench at the fast corner at the
 low supply, 1.08 V, and 85 C (the access bench at -40 C too), nominal and
