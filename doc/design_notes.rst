@@ -430,9 +430,10 @@ Why the row stays out of reach with this structure: at slow (ss, 1.08 V,
 -40 C) an n device of 1 um by 0.13 um carries 2.5 uA at a gate voltage of
 0.54 V and 230 uA at 1.08 V (DC sweep), so a line just past half the
 supply drives the comparator's first inverter with about 1% of its full
-current. A sag to 0.5 vdd held for 2.5 ns raised hold only after about 2.5
-ns. A disagreement that ends within a few hundred picoseconds at mid-rail
-cannot be resolved there by static gates on the lines, and at typ the
+current. With a variant of attempt 3 whose strong devices were 4.0 um, a sag
+to 0.5 vdd held for 2.5 ns raised hold only after about 2.5 ns there. A
+disagreement that ends within a few hundred picoseconds at mid-rail cannot
+be resolved there by static gates on the lines, and at typ the
 comparator must also pass the 15 ps to 28 ps skew of unstruck writes while
 flagging a 60 ps lag. A comparator that senses the difference of the two
 lines at a bias, rather than each line against a fixed level, is the next

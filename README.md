@@ -147,12 +147,13 @@ unstruck writes in all ten samples, with 3,112 s to 3,965 s of ngspice
 analysis a sample.
 
 `make crossings` runs each block's shortest bench at the fast corner at the
-low supply, 1.08 V, and 85 C (the access bench at -40 C too), nominal and
-with two seeded-mismatch samples where a row has samples, the crossing that
-the ranges allow beside slow, which is already cold at 1.08 V. Its run on
+low supply, 1.08 V, and 85 C (the access bench at -40 C too), the crossing
+that the ranges allow beside slow, which is already cold at 1.08 V. Every
+bench runs nominal, and trim, hold_strike, write_strike and startup also
+with two seeded-mismatch samples. Its run on
 commit 6da8521 (`signoff sim`, schematic) gave:
 
-| bench | result at fast, 1.08 V |
+| bench | result at fast, 1.08 V, nominal (trim: its two samples) |
 |---|---|
 | access | 1.453 ns at -40 C, 1.461 ns at 85 C, 0 errors; least split 146 mV and 143 mV; common-mode drop 61 mV and 60 mV |
 | trim, 2 samples | residual 0.81 mV and 1.27 mV, step 3.07 mV and 3.11 mV, range 44.9 mV |
