@@ -10,9 +10,13 @@ RTL   := rtl/sa_cal.sv rtl/sa_cal_cosim.sv
 # that no -march=native reaches g++.
 unexport CFLAGS CXXFLAGS CPPFLAGS
 
-.PHONY: all cosim
+PDK_ROOT ?= /opt/pdk
+GDS      := build/gds/sense_pair.gds
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: cosim
+.PHONY: all cosim layout picture
+
+all: cosim layout
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -27,6 +31,19 @@ $(COSIM): $(RTL)
 	cd $(@D) && ngspice vlnggen -- --top-module sa_cal_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 < /dev/null
 	test -f $(@D)/.so || { tail -n 20 $(@D)/vlnggen.log; false; }
 	mv $(@D)/.so $@
+
+# ----------------------------------------------------------------------------
+# Drawn sense pair
+# ----------------------------------------------------------------------------
+# The GDS stays in build/. The picture in doc/ is committed and remade by hand.
+layout: $(GDS)
+
+$(GDS): layout/sense_pair.py
+	mkdir -p $(@D)
+	$(KLAYOUT) -r layout/sense_pair.py -rd out=$@
+
+picture: $(GDS)
+	$(KLAYOUT) -r layout/picture.py -rd gds=$(GDS) -rd out=doc/sense_pair_layout.png
 
 # ----------------------------------------------------------------------------
 # Generated netlists and benches
@@ -52,6 +69,7 @@ macro: all
 
 test: all generated
 	python3 -m pytest -q tests
+	python3 layout/rules.py $(GDS)
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 # ----------------------------------------------------------------------------

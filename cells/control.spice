@@ -168,12 +168,13 @@ XEQ3 eqn_n eq_n vdd vss gate_inv wn=1.0u wp=2.0u
 * Sense enable
 * ----------------------------------------------------------------------------
 * A read senses at st, a calibration read once the equaliser has opened.
-* Writes never sense. sae drives the local buffer of each sense pair.
+* Writes never sense. sae drives the local buffer of each sense pair, about
+* 6 fF a pair with its drawn wiring.
 XS1 caln st sr vdd vss gate_nand2
 XS2 cal sc sc2 vdd vss gate_nand2
 XS3 sr sc2 sgo vdd vss gate_nand2 wn=0.6u wp=0.9u
-XS4 sgo saen vdd vss gate_inv wn=0.5u wp=1.0u
-XS5 saen sae vdd vss gate_inv wn=1.5u wp=3.0u
+XS4 sgo saen vdd vss gate_inv wn=0.8u wp=1.6u
+XS5 saen sae vdd vss gate_inv wn=3u   wp=6u
 
 * ----------------------------------------------------------------------------
 * Alarm window

@@ -9,16 +9,17 @@
 * ----------------------------------------------------------------------------
 * An NMOS capacitor with its gate on a latch node and its source and drain on
 * a control node. The channel forms while the control is low and the latch
-* node is high, so a low control switches the unit in. The width sets a
-* step of about 2.3 mV at slow and sf, where the step is least, and keeps
-* 15 steps above 30 mV in the sample with the smallest step.
+* node is high, so a low control switches the unit in. The width is set on
+* the drawn pair, whose wiring puts about 24 fF on each latch node: a step
+* of about 2.3 mV at slow, where the step is least, keeps 15 steps above
+* 30 mV in the sample with the smallest step.
 .subckt sense_pair_unit g c vss
-XMC c g c vss sg13_lv_nmos w=0.41u l=0.13u as=0.1394p ad=0.1394p ps=1.5u pd=1.5u
+XMC c g c vss sg13_lv_nmos w=2.1u l=0.13u as=0.714p ad=0.714p ps=4.88u pd=4.88u
 .ends sense_pair_unit
 
 * half the unit's width, for rounding during the search
 .subckt sense_pair_half g c vss
-XMC c g c vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMC c g c vss sg13_lv_nmos w=1.05u l=0.13u as=0.357p ad=0.357p ps=2.78u pd=2.78u
 .ends sense_pair_half
 
 * ----------------------------------------------------------------------------
@@ -48,16 +49,17 @@ XMRB ob   sae vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u 
 XMRC da   sae vdd  vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 XMRD db   sae vdd  vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 
-* trim controls, minimum, static
+* trim controls, static, each sized for its bit's channel and junctions
+* (about 6 fF a unit) to settle within 1 ns at slow after a search step
 XIP0 trim_p0 cp0 vdd vss gate_inv wn=0.15u wp=0.3u
-XIP1 trim_p1 cp1 vdd vss gate_inv wn=0.15u wp=0.3u
-XIP2 trim_p2 cp2 vdd vss gate_inv wn=0.15u wp=0.3u
-XIP3 trim_p3 cp3 vdd vss gate_inv wn=0.15u wp=0.3u
+XIP1 trim_p1 cp1 vdd vss gate_inv wn=0.2u  wp=0.4u
+XIP2 trim_p2 cp2 vdd vss gate_inv wn=0.4u  wp=0.8u
+XIP3 trim_p3 cp3 vdd vss gate_inv wn=0.8u  wp=1.6u
 XIPH half_p  cph vdd vss gate_inv wn=0.15u wp=0.3u
 XIN0 trim_n0 cn0 vdd vss gate_inv wn=0.15u wp=0.3u
-XIN1 trim_n1 cn1 vdd vss gate_inv wn=0.15u wp=0.3u
-XIN2 trim_n2 cn2 vdd vss gate_inv wn=0.15u wp=0.3u
-XIN3 trim_n3 cn3 vdd vss gate_inv wn=0.15u wp=0.3u
+XIN1 trim_n1 cn1 vdd vss gate_inv wn=0.2u  wp=0.4u
+XIN2 trim_n2 cn2 vdd vss gate_inv wn=0.4u  wp=0.8u
+XIN3 trim_n3 cn3 vdd vss gate_inv wn=0.8u  wp=1.6u
 XINH half_n  cnh vdd vss gate_inv wn=0.15u wp=0.3u
 
 * p trim on oa
@@ -100,19 +102,16 @@ XCNH  ob cnh vss sense_pair_half
 * A NAND input straight on oa or ob loads it by the latch's state and shifts
 * the next decision. The first inverters have a weak pull-up and switch
 * low, so a node that dips with its partner early in a decision never sets
-* the latch.
-XBA1 oa sa  vdd vss gate_inv wn=0.5u wp=0.15u
+* the latch. The pull-up still charges about 11 fF of drawn wiring on sa
+* within a decision at slow.
+XBA1 oa sa  vdd vss gate_inv wn=0.5u wp=0.3u
 XBA2 sa san vdd vss gate_inv wn=0.5u wp=0.3u
-XBB1 ob sb  vdd vss gate_inv wn=0.5u wp=0.15u
+XBB1 ob sb  vdd vss gate_inv wn=0.5u wp=0.3u
 XBB2 sb sbn vdd vss gate_inv wn=0.5u wp=0.3u
 
 * NAND SR latch, holds dec through reset, drives the C-element
 XLA san decb dec  vdd vss gate_nand2 wn=0.8u wp=1.2u
 XLB sbn dec  decb vdd vss gate_nand2 wn=0.8u wp=1.2u
-
-* wire loads
-XCWA oa vss cparasitic c=1f
-XCWB ob vss cparasitic c=1f
 
 .ends sense_pair_amp
 
@@ -121,10 +120,13 @@ XCWB ob vss cparasitic c=1f
 * ----------------------------------------------------------------------------
 .subckt sense_pair sae bl1 blb1 bl2 blb2 trim_p10 trim_p11 trim_p12 trim_p13 trim_n10 trim_n11 trim_n12 trim_n13 half_p1 half_n1 trim_p20 trim_p21 trim_p22 trim_p23 trim_n20 trim_n21 trim_n22 trim_n23 half_p2 half_n2 dec1 dec2 vdd vss
 
-* local sense-enable buffer, a sharp edge at both tails
-XSB1 sae  saeb vdd vss gate_inv wn=0.5u wp=1.0u
-XSB2 saeb sael vdd vss gate_inv wn=2u   wp=4u
-XCW1 sael vss cparasitic c=2f
+* The drawn pair (layout/sense_pair.py) stands in every bench of the macro,
+* extracted, so this schematic carries no estimated wire loads.
+
+* local sense-enable buffer, a sharp edge at both tails; the last stage
+* drives about 60 fF of drawn wiring besides the tails and resets
+XSB1 sae  saeb vdd vss gate_inv wn=1u   wp=2u
+XSB2 saeb sael vdd vss gate_inv wn=6u   wp=12u
 
 XA1 sael bl1 blb1 trim_p10 trim_p11 trim_p12 trim_p13 trim_n10 trim_n11 trim_n12 trim_n13 half_p1 half_n1 dec1 vdd vss sense_pair_amp
 XA2 sael bl2 blb2 trim_p20 trim_p21 trim_p22 trim_p23 trim_n20 trim_n21 trim_n22 trim_n23 half_p2 half_n2 dec2 vdd vss sense_pair_amp

@@ -26,11 +26,13 @@ is not built yet says so, and its part stands on the pending list.
        2.5 mV at every corner cannot hold together with the 30 mV range.
      - high
      - The unit is sized for 2.0 mV to 2.5 mV at slow and sf, where the range
-       binds. trim_lsb binds there and trim_lsb_reported prints the step
+       binds, on the drawn and extracted sense pair (design notes, section
+       4.4). trim_lsb binds there and trim_lsb_reported prints the step
        elsewhere. A current-source tail was rejected, since its shared bias
        node would let one strike upset all 16 amplifiers.
-     - Trim bench at every corner with 10 seeded samples (rows trim_lsb,
-       trim_lsb_reported, trim_range, residual_offset).
+     - Trim bench at every corner with 10 seeded samples on the extracted
+       pair (rows trim_lsb, trim_lsb_reported, trim_range, residual_offset),
+       and the drawn pair's own row residual_offset_drawn at slow.
    * - R2
      - A comparator-driven search truncates, so a 6.29 mV offset with a
        2.1 mV step ends at code 2 and leaves 2.09 mV, which with the other

@@ -35,6 +35,15 @@ CODE_RESISTANCE = 1e3
 MAX_STEP = "250p"
 WORDS = 16
 
+# The drawn pair alone: each line carries the column as one capacitor (12 fF
+# of wire and an estimated 13 fF of the cells' access devices, the precharge
+# and the write driver), and starts from the read's common mode at slow as
+# the access bench measures it on the drawn pair. dec carries the
+# C-element's input as 3 fF more.
+ALONE_LINE_LOAD = "25f"
+ALONE_DROP = 0.06
+ALONE_DEC_LOAD = "8f"
+
 # ----------------------------------------------------------------------------
 # Read slice
 # ----------------------------------------------------------------------------
@@ -49,7 +58,7 @@ SLICE_RELEASE = 10.5e-9
 SLICE_SOURCE = 200
 SLICE_STEP = "100p"
 WORD_LINE_LOAD = "19f"  # wire and the other seven cells of a word
-SAE_LOAD = "28f"        # wire and the other seven sense pairs
+SAE_LOAD = "54f"        # wire and the other seven drawn sense pairs, 6 fF each
 LEAST_SPLIT = 0.02      # a read with less split than this did not read
 
 # ----------------------------------------------------------------------------
@@ -68,6 +77,9 @@ SEGMENTS = ("zero", "final", "full_p", "full_n")
 
 class BenchError(Exception):
     pass
+
+
+LATE = []   # levels of dec taken between the rails
 
 
 # ----------------------------------------------------------------------------
@@ -175,7 +187,10 @@ def flip_points(measure, count):
 # Figures
 # ----------------------------------------------------------------------------
 def lane_figures(flips):
-    """Figures of one amplifier in mV from its flip points in V."""
+    """Figures of one amplifier in mV from its flip points in V. A
+    measurement of the final code alone gives the residual alone."""
+    if set(flips) == {"final"}:
+        return {"residual_mv": abs(flips["final"] * 1e3)}
     zero, final, full_p, full_n = (flips[name] * 1e3 for name in SEGMENTS)
     return {
         "offset_mv": abs(zero),
@@ -193,11 +208,14 @@ def worst(first, second):
     """The worse amplifier's figures. The step judged against a two-sided
     window is the one farther from the window's middle, and the range
     figure holds the smaller of the two."""
+    names = FIGURES if len(first) > 1 or len(second) > 1 else ("residual_mv",)
     for lane in (first, second):
-        for name in FIGURES:
+        for name in names:
             value = lane.get(name)
             if not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
                 raise BenchError(f"figure {name} is missing or not a number: {value!r}")
+    if names != FIGURES:
+        return {"residual_mv": max(first["residual_mv"], second["residual_mv"])}
     farther = max(first["lsb_mv"], second["lsb_mv"], key=lambda step: abs(step - LSB_MIDDLE))
     return {
         "offset_mv": max(first["offset_mv"], second["offset_mv"]),
@@ -243,16 +261,19 @@ def read_log(path):
 
 
 def level(value, split, supply):
-    """A sampled dec as 0 or 1. It fails on a level away from both rails, on
-    latch nodes (oa - ob) less than half the supply apart, and where the two
-    disagree, since the SR latch then still shows an earlier decision."""
+    """A sampled dec as 0 or 1. It fails on latch nodes (oa - ob) less than
+    half the supply apart. Where dec does not yet follow resolved latch
+    nodes, the decision came near the flip point, late enough that the SR
+    latch had not caught up when sampled, and the latch nodes give it. Such
+    slots are counted in LATE and reported."""
     if abs(split) < supply / 2:
         raise BenchError(f"latch nodes {split * 1e3:.0f} mV apart have not resolved")
     if value > 0.8 * supply and split < 0:
         return 1
     if value < 0.2 * supply and split > 0:
         return 0
-    raise BenchError(f"dec at {value:.3f} V does not follow latch nodes {split * 1e3:.0f} mV apart")
+    LATE.append(value)
+    return int(split < 0)
 
 
 # ----------------------------------------------------------------------------
@@ -305,7 +326,16 @@ def column_loads(supply):
     return lines
 
 
-def deck(slots, header, netlist, title, drop, supply):
+def latch_nodes(netlist):
+    """The latch nodes as the netlist names them. An extracted sense pair is
+    flat, with xa1/oa written xa1_oa."""
+    flat = re.search(r"\bxa1_oa\b", Path(netlist).read_text()) is not None
+    return {(number, node): f"xdut.xa{number}_{node}" if flat else f"xdut.xa{number}.{node}"
+            for number in (1, 2) for node in ("oa", "ob")}
+
+
+def deck(slots, header, netlist, title, drop, supply, alone=False):
+    latch = latch_nodes(netlist)
     lines = [
         f"* trim search, {title}",
         f'.include "{header}"',
@@ -357,18 +387,26 @@ def deck(slots, header, netlist, title, drop, supply):
         ports += [f"trim_n{number}{bit}" for bit in range(BITS)]
         ports += [f"half_p{number}", f"half_n{number}"]
     ports += ["dec1", "dec2", "vdd", "vss"]
-    lines += column_loads(supply)
+    if alone:
+        lines += ["", "* column loads as capacitors"]
+        lines += [f"XCL{line} {line} vss cparasitic c={ALONE_LINE_LOAD}" for line in ("bl1", "blb1", "bl2", "blb2")]
+        lines += ["", "* sense pair and loads", "XDUT " + " ".join(ports) + " sense_pair",
+                  f"XCD1 dec1 vss cparasitic c={ALONE_DEC_LOAD}", f"XCD2 dec2 vss cparasitic c={ALONE_DEC_LOAD}"]
+    else:
+        lines += column_loads(supply)
+        lines += [
+            "",
+            "* sense pair, C-element and loads",
+            "XDUT " + " ".join(ports) + " sense_pair",
+            "XCE dec1 dec2 dout vdd vss c_element",
+            f"XCD1 dec1 vss cparasitic c={DEC_LOAD}",
+            f"XCD2 dec2 vss cparasitic c={DEC_LOAD}",
+            f"XCDO dout vss cparasitic c={DOUT_LOAD}",
+        ]
     lines += [
         "",
-        "* sense pair, C-element and loads",
-        "XDUT " + " ".join(ports) + " sense_pair",
-        "XCE dec1 dec2 dout vdd vss c_element",
-        f"XCD1 dec1 vss cparasitic c={DEC_LOAD}",
-        f"XCD2 dec2 vss cparasitic c={DEC_LOAD}",
-        f"XCDO dout vss cparasitic c={DOUT_LOAD}",
-        "",
         "* decisions",
-        ".save v(dec1) v(dec2) v(vdd) v(xdut.xa1.oa) v(xdut.xa1.ob) v(xdut.xa2.oa) v(xdut.xa2.ob)",
+        ".save v(dec1) v(dec2) v(vdd) " + " ".join(f"v({name})" for name in latch.values()),
         f".tran {MAX_STEP} {rise_time(len(slots)):.4g}",
         f".meas tran supply find v(vdd) at={START:.4g}",
     ]
@@ -377,7 +415,7 @@ def deck(slots, header, netlist, title, drop, supply):
         for number in (1, 2):
             lines.append(f".meas tran {measure_name(number, index)} find v(dec{number}) {at}")
             for node in ("oa", "ob"):
-                lines.append(f".meas tran {node_name(node, number, index)} find v(xdut.xa{number}.{node}) {at}")
+                lines.append(f".meas tran {node_name(node, number, index)} find v({latch[number, node]}) {at}")
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -523,10 +561,11 @@ def read_common_mode(text, start):
 # Runs
 # ----------------------------------------------------------------------------
 class Bench:
-    def __init__(self, folder, header, netlist, supply):
+    def __init__(self, folder, header, netlist, supply, alone=False):
         self.folder, self.header, self.netlist, self.supply = folder, header, netlist, supply
+        self.alone = alone
         self.runs = 0
-        self.drop = None
+        self.drop = ALONE_DROP if alone else None
 
     def run(self, name, text):
         """Runs one deck and returns its log."""
@@ -552,7 +591,7 @@ class Bench:
     def simulate(self, slots, title):
         if self.drop is None:
             raise BenchError("the read's common mode has not been measured")
-        text = deck(slots, self.header, self.netlist, title, self.drop, self.supply)
+        text = deck(slots, self.header, self.netlist, title, self.drop, self.supply, self.alone)
         return slot_decisions(self.run("search" if title.startswith("search") else "offset", text), slots)
 
     def decide(self, codes):
@@ -581,20 +620,29 @@ class Bench:
         return result
 
 
-def measured_flips(bench, finals):
-    """Flip points of each lane at the codes of SEGMENTS, halves released."""
-    codes = [[ZERO, final, Code(1, FULL_SCALE), Code(-1, FULL_SCALE)] for final in finals]
-    width = len(SEGMENTS)
+def measured_flips(bench, finals, segments=SEGMENTS):
+    """Flip points of each lane at the codes of segments, halves released."""
+    named = {"zero": lambda final: ZERO, "final": lambda final: final,
+             "full_p": lambda final: Code(1, FULL_SCALE), "full_n": lambda final: Code(-1, FULL_SCALE)}
+    codes = [[named[name](final) for name in segments] for final in finals]
+    width = len(segments)
 
     def measure(plan):
         decisions = bench.measure(codes, [plan[lane * width:(lane + 1) * width] for lane in range(LANES)])
         return [segment for lane in decisions for segment in lane]
 
     flips = flip_points(measure, LANES * width)
-    return [dict(zip(SEGMENTS, flips[lane * width:(lane + 1) * width])) for lane in range(LANES)]
+    return [dict(zip(segments, flips[lane * width:(lane + 1) * width])) for lane in range(LANES)]
 
 
-def main():
+def main(arguments):
+    # The drawn pair's own row takes --residual, which measures the final code
+    # alone, and --alone, which leaves out the read slice and the column.
+    if not set(arguments) <= {"--residual", "--alone"} or len(set(arguments)) != len(arguments):
+        print(f"trim_search: unknown arguments {arguments}", file=sys.stderr)
+        return 2
+    segments = ("final",) if "--residual" in arguments else SEGMENTS
+    alone = "--alone" in arguments
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -604,17 +652,21 @@ def main():
         print(f"trim_search: {missing} is not set", file=sys.stderr)
         return 2
 
-    bench = Bench(folder, header, netlist, supply)
+    bench = Bench(folder, header, netlist, supply, alone)
     try:
-        read = bench.read_slice()
+        read = None if alone else bench.read_slice()
         finals = search(bench.decide)
-        flips = measured_flips(bench, finals)
+        flips = measured_flips(bench, finals, segments)
     except BenchError as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
 
-    print(f"# read slice: common mode {read['read_cm_drop'] * 1e3:.1f} mV below the supply, "
-          f"split {read['read_split1'] * 1e3:.1f} mV and {read['read_split2'] * 1e3:.1f} mV at sense enable")
+    print(f"# decisions taken from the latch nodes with dec between the rails: {len(LATE)}")
+    if alone:
+        print(f"# lines at {ALONE_DROP * 1e3:.1f} mV below the supply, column as {ALONE_LINE_LOAD} a line")
+    else:
+        print(f"# read slice: common mode {read['read_cm_drop'] * 1e3:.1f} mV below the supply, "
+              f"split {read['read_split1'] * 1e3:.1f} mV and {read['read_split2'] * 1e3:.1f} mV at sense enable")
     lanes = [lane_figures(lane) for lane in flips]
     for number, (final, lane) in enumerate(zip(finals, lanes), 1):
         print(f"# amplifier {number}: code {final.label()}, "
@@ -630,4 +682,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

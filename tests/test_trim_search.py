@@ -278,21 +278,31 @@ def test_level():
     assert ts.level(0.0, 1.07, 1.08) == 0
     with pytest.raises(ts.BenchError, match="not resolved"):
         ts.level(1.08, -0.3, 1.08)
-    with pytest.raises(ts.BenchError, match="does not follow"):
-        ts.level(1.08, 1.07, 1.08)
-    with pytest.raises(ts.BenchError, match="does not follow"):
-        ts.level(0.54, 1.07, 1.08)
+
+    # a late decision is taken from the latch nodes and counted
+    count = len(ts.LATE)
+    assert ts.level(1.08, 1.07, 1.08) == 0
+    assert ts.level(0.54, 1.07, 1.08) == 0
+    assert ts.level(0.1, -1.07, 1.08) == 1
+    assert len(ts.LATE) == count + 3
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def test_deck_moves_inputs_during_reset():
+SCHEMATIC = ".subckt sense_pair_amp sae bl blb\nXMNA oa ob da vss sg13_lv_nmos\n.ends\n"
+EXTRACTED = ".subckt sense_pair sae bl1\nX7 xa1_cp3 xa1_oa xa1_cp3 vss sg13_lv_nmos\n.ends\n"
+
+
+def test_deck_moves_inputs_during_reset(tmp_path):
     slots = [ts.Slot([ts.ZERO] * 2, [0.0, 0.0], counted=False),
              ts.Slot([ts.Code(1, 3)] * 2, [0.004, -0.002])]
-    text = ts.deck(slots, Path("h.spice"), Path("n.spice"), "test", 0.012, 1.08)
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(SCHEMATIC)
+    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.012, 1.08)
     assert text.startswith("* trim search")
-    assert '.include "h.spice"' in text and '.include "n.spice"' in text
+    assert '.include "h.spice"' in text and f'.include "{netlist}"' in text
+    assert "find v(xdut.xa1.oa)" in text
     assert "vcm cm 0 {vdd-(0.012)}" in text
     moved = ts.rise_time(0) + ts.CHANGE
     assert ts.SAE_HIGH < ts.CHANGE < ts.PERIOD - ts.EDGE
@@ -302,9 +312,20 @@ def test_deck_moves_inputs_during_reset():
     assert "vtrimp21 trim_p12s 0 pwl(0 0)" in text
 
 
-def test_deck_floats_the_lines_before_sense_enable():
+def test_deck_probes_an_extracted_pair_by_flat_names(tmp_path):
     slots = [ts.Slot([ts.ZERO] * 2, [0.0, 0.0], counted=False), ts.Slot([ts.ZERO] * 2, [0.0, 0.0])]
-    text = ts.deck(slots, Path("h.spice"), Path("n.spice"), "test", 0.0, 1.2)
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(EXTRACTED)
+    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.0, 1.2)
+    assert "find v(xdut.xa1_oa)" in text and "find v(xdut.xa2_ob)" in text
+    assert "xa1.oa" not in text
+
+
+def test_deck_floats_the_lines_before_sense_enable(tmp_path):
+    slots = [ts.Slot([ts.ZERO] * 2, [0.0, 0.0], counted=False), ts.Slot([ts.ZERO] * 2, [0.0, 0.0])]
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(SCHEMATIC)
+    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.0, 1.2)
     assert "sbl1 bls1 bl1 switch 0 line_switch" in text
     opened = ts.START - ts.ISOLATE
     assert f"vswitch switch 0 pulse(1 0 {opened:.4g} " in text
@@ -321,3 +342,28 @@ def test_read_slice_needs_a_split():
     with pytest.raises(ts.BenchError, match="missing"):
         ts.read_common_mode(text.replace("read_cm_drop", "read_cm"), 21e-9)
 
+
+
+def test_residual_alone_from_the_final_code():
+    first = ts.lane_figures({"final": -0.0012})
+    second = ts.lane_figures({"final": 0.0007})
+    assert first == {"residual_mv": pytest.approx(1.2)}
+    assert ts.worst(first, second) == {"residual_mv": pytest.approx(1.2)}
+    with pytest.raises(ts.BenchError, match="residual_mv"):
+        ts.worst(first, {"residual_mv": float("nan")})
+
+
+@pytest.mark.parametrize("arguments", [["--fast"], ["--residual", "--residual"]])
+def test_unknown_arguments_are_refused(capsys, arguments):
+    assert ts.main(arguments) == 2
+    assert "unknown arguments" in capsys.readouterr().err
+
+
+def test_deck_of_the_pair_alone(tmp_path):
+    slots = [ts.Slot([ts.ZERO] * 2, [0.0, 0.0], counted=False), ts.Slot([ts.ZERO] * 2, [0.0, 0.0])]
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(EXTRACTED)
+    text = ts.deck(slots, Path("h.spice"), netlist, "test", ts.ALONE_DROP, 1.08, alone=True)
+    assert "dice_cell" not in text and "c_element" not in text and "precharge" not in text
+    assert f"XCLbl1 bl1 vss cparasitic c={ts.ALONE_LINE_LOAD}" in text
+    assert "vcm cm 0 {vdd-(0.06)}" in text

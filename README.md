@@ -94,8 +94,10 @@ Every figure below is from ngspice on the schematic netlists (estimated wire
 loads, no layout), with the kit's sg13_lv models, and all of them come from
 one run: `.ci/run` on a clean clone of commit 6da8521 on this machine, whose
 `signoff run signoff/regfile.toml` ended SIGNOFF OPEN with its spec check at
-20 of 29 items passed (the CI run). The open rows, with their figures and
-reasons, are in `signoff/pending`.
+20 of 29 items passed (the CI run). That run predates the drawn sense pair,
+whose trim unit was then 0.41 um wide; section 5 gives the figures of the
+read path with the drawn and extracted pair. The open rows, with their
+figures and reasons, are in `signoff/pending`.
 
 | figure | limit | result | corners |
 |---|---|---|---|
@@ -175,7 +177,72 @@ listed in `signoff/pending` with the crossing's missed alarms. The two
 missed alarms are the pull-down predriver strikes at onset 0.8 ns that are
 also missed at typ (design notes, section 2.7).
 
-## 5 Files
+## 5 Drawn sense pair
+
+One bit's sense pair, with both amplifiers, their trim arrays and half
+units, the trim inverters, buffers and SR latches, is drawn by
+`layout/sense_pair.py` from the kit's SG13_dev PCells and written to
+build/gds/sense_pair.gds by `make layout`. The matched devices are split
+into units of two fingers and placed A B B A between dummies, the p and n
+trim arrays are mirror images about each amplifier's centre, and amplifier 2
+is the mirror image of amplifier 1. The critical pairs (oa and ob, da and
+db, bl and blb) run on nested tracks with the row's rail as a shield on both
+sides. Design notes, section 4, gives the plan and the failures met.
+
+![Layout of the sense pair](doc/sense_pair_layout.png)
+
+`signoff run signoff/sense_pair.toml` judges the drawn pair alone: the kit's
+DRC deck, LVS against cells/sense_pair.spice, Magic's extraction with
+capacitance, and the residual offset after the trim search on the extracted
+pair with ten seeded samples at slow. `python3 layout/rules.py` measures two
+of the kit's rules on the same GDS (every N+ area outside a well within
+20 um of a substrate tie, LU.b, and the spacing beside wide lines on Metal1
+to Metal5). The macro's configuration, signoff/regfile.toml, names the GDS
+as the sense pair's layout, so every bench of the macro simulates the
+extracted pairs.
+
+The drawn pair is 113.1 um by 65.0 um (7,352 um2) and carries 516 fF of
+extracted wiring in all. In `signoff run signoff/sense_pair.toml` on the
+tree of this commit it passed the kit's DRC deck with no violation, matched
+its schematic in LVS (162 devices and 29 ports), and its own row, the
+residual offset after the trim search on the extracted pair alone, was
+0.35 mV to 1.27 mV in ten seeded samples at slow (at most 4 mV); the verdict
+was SIGNOFF PASS. The layout fault (tests/faults/swapped_trim_weights.patch,
+the p array's binary weights swapped in a copy of the layout script) failed
+LVS there. `python3 layout/rules.py` found no violation of LU.b or of the
+wide-metal spacing.
+
+The table below compares the read path at slow with the sense pair's
+schematic and with the extracted pair, in the same netlists otherwise. The
+schematic no longer carries estimated wire loads on the sense pair's nodes,
+since the drawn pair replaced them. Every figure is from `signoff sim` on
+the tree of this commit: the access bench (nominal, -40 C and 85 C) and the
+trim bench of signoff/regfile.toml (ten seeded samples at slow and at sf;
+steps, ranges and residuals are given over both amplifiers of every sample).
+The schematic trim run was made before the first buffer inverter's pull-up
+was raised from 0.15 um to 0.3 um (design notes, section 4.6), and it has
+no sf figures.
+
+| figure | limit | schematic | extracted |
+|---|---|---|---|
+| read access, clock pin to dout, slow | at most 4.0 ns | 2.358 ns at -40 C, 2.360 ns at 85 C | 3.054 ns at -40 C, 3.047 ns at 85 C |
+| least split at sense enable, slow | 28 mV to 200 mV | 163.2 mV at -40 C, 145.3 mV at 85 C | 189.0 mV at -40 C, 181.3 mV at 85 C |
+| common-mode drop at sense enable, slow | at most 80 mV | 51.7 mV at -40 C, 59.8 mV at 85 C | 63.7 mV at -40 C, 60.3 mV at 85 C |
+| residual offset after trim, slow | at most 4 mV | 0.12 mV to 2.43 mV | 0.12 mV to 1.27 mV |
+| trim step, slow | 1.5 mV to 2.5 mV | 4.13 mV to 4.57 mV | 2.20 mV to 2.40 mV |
+| trim range, slow | at least 30 mV | 61.8 mV to 68.3 mV | 32.9 mV to 35.9 mV |
+| trim step and range, sf | 1.5 mV to 2.5 mV, at least 30 mV | not run | step 2.34 mV to 2.55 mV (6 samples over 2.5 mV, unmet), range 35.0 mV to 38.2 mV |
+
+The drawn wiring adds about 24 fF to each latch node, against the 1 fF that
+the schematic had estimated. It slows the decision by about 0.7 ns at slow
+and dilutes the trim, whose unit was widened from 0.41 um to 2.1 um on the
+extracted pair (design notes, section 4.4); with the schematic the same unit
+gives a step near twice the trim_lsb window. The local sense-enable buffer
+and its wiring load the macro's sae line more than the schematic's buffer
+did, so its driver in the control block was doubled to keep the split at
+slow under 200 mV (design notes, section 4.5).
+
+## 6 Files
 
 The design files are listed below.
 
@@ -185,11 +252,12 @@ The design files are listed below.
 | rtl/ | the calibration logic sa_cal and its d_cosim wrapper |
 | benches/ | ngspice testbenches; macro, access, power, startup and leakage are typed by scripts/make_macro_benches.py, write_strike, write_strike_copy and write_quiet by scripts/make_write_strike.py |
 | scripts/ | the netlist and bench scripts and the trim search |
-| signoff/ | the sign-off configuration, the locked limits and the pending list; signoff/sweeps/ holds the configuration of a recorded sweep that CI does not run |
-| doc/ | the design review table and the design notes |
+| signoff/ | the sign-off configurations of the macro and of the drawn sense pair, the locked limits and the pending list; signoff/sweeps/ holds the configuration of a recorded sweep that CI does not run |
+| layout/ | the layout script of the sense pair, the picture script and the own rule script (LU.b and wide-metal spacing) |
+| doc/ | the design review table, the design notes and the layout picture |
 | tests/ | pytest tests of the scripts and the logic, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
-## 6 Use
+## 7 Use
 
 The project needs `signoff`, the sign-off tool installed on the machine, which
 judges every figure against the locked limits. Its last line is the verdict,
@@ -201,15 +269,18 @@ bench at the typical corner, printing its figures) is
 
     make setup macro
 
-and the tests (pytest, then `signoff run` on each configuration in signoff/) are
+and the tests (pytest, the own rule script on the drawn sense pair, then
+`signoff run` on each configuration in signoff/) are
 
     make setup test
 
 `make setup` installs what the project uses (Debian's make, g++ and rsync, and
-numpy, scipy and pytest from PyPI) and checks for the tools of the machine image
-(ngspice, Verilator, Icarus Verilog, signoff and the IHP kit). Both targets
-build the calibration logic from source with Verilator first. CI runs
-`.ci/run`, which calls `make setup test`.
+numpy, scipy and pytest from PyPI, and KLayout's Python module where the
+machine lacks it) and checks for the tools of the machine image (ngspice,
+Verilator, Icarus Verilog, KLayout, signoff and the IHP kit). Both targets
+build the calibration logic with Verilator and the sense pair's GDS with
+KLayout from source first. CI runs `.ci/run`, which calls `make setup test`.
+`make picture` redraws doc/sense_pair_layout.png from the GDS.
 
 Three longer runs are make targets: `make write-strike-sweep` (write strikes
 with onsets in 50 ps steps at slow and sf), `make crossings` (each block's
