@@ -233,6 +233,16 @@ no sf figures.
 | trim range, slow | at least 30 mV | 61.8 mV to 68.3 mV | 32.9 mV to 35.9 mV |
 | trim step and range, sf | 1.5 mV to 2.5 mV, at least 30 mV | not run | step 2.34 mV to 2.55 mV (6 samples over 2.5 mV, unmet), range 35.0 mV to 38.2 mV |
 
+The clean-clone `.ci/run` of commit 0a74ca3, whose macro benches all
+simulate the extracted pairs, ended SIGNOFF OPEN for signoff/regfile.toml
+(spec 20 of 29 items, every failure on `signoff/pending`) and SIGNOFF PASS
+for signoff/sense_pair.toml. In it the macro gave 0 write-read errors and
+23 calibration cycles at all five corners, the residual offset was 0.35 mV
+to 2.66 mV over 50 samples (the largest at fast), the trim range at least
+32.9 mV, the supply current 0.467 mA at typ (at most 0.6 mA), and the read
+path at slow the figures of the table above. The run took 120.8 minutes
+here, sharing the cores with another macro run for its first 20 minutes.
+
 The drawn wiring adds about 24 fF to each latch node, against the 1 fF that
 the schematic had estimated. It slows the decision by about 0.7 ns at slow
 and dilutes the trim, whose unit was widened from 0.41 um to 2.1 um on the
