@@ -708,9 +708,11 @@ critical pairs (oa and ob, da and db, bl and blb) run on every other track of
 a nest that is turned over from row to row, each track also covering its
 partner's mirror image, with the row's rail as a shield on both sides.
 
-The failures below were met while the layout was brought up. Every offset
-figure is the trim bench's offset before trim, nominal (no mismatch), from
-`signoff sim` of the trim bench on the extracted pair.
+The failures below were met while the layout was brought up, on working
+versions of the layout and the schematic before commit 0a74ca3. Every figure
+in this section is from `signoff sim` of the named bench on the extracted
+pair of that version; every offset is the trim bench's offset before trim,
+nominal (no mismatch).
 
 4.1 Probes of the flat netlist
 ------------------------------

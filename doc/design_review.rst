@@ -200,7 +200,11 @@ L12). Each is kept below in the same form as section 1.
        the amplifier took 0.7 ns to 0.8 ns to decide.
      - medium
      - A local sense-enable buffer in each pair and lighter latch nodes.
-     - access bench at slow, both edges of every bit.
+       The drawn pair adds about 24 fF of wiring to each latch node, and the
+       local buffer was enlarged for its 60 fF of sense-enable wiring.
+     - access bench at slow, both edges of every bit; with the extracted
+       pairs 3.054 ns at -40 C and 3.047 ns at 85 C (clean-clone CI run of
+       commit 0a74ca3).
    * - L4
      - A read kept the word line open 0.4 ns to 0.7 ns after the decision,
        discharging the low line below ground at fast hot.

@@ -94,9 +94,9 @@ def amplifier_rows():
 
     # The trim arrays sit at the ends of the n latch row and the buffer
     # inverters beside the latch, so that oa and ob stay within the two latch
-    # rows and the weak first inverter drives a short node. Each bit of a trim array is one device with a finger
-    # a unit, so the units of a bit share their diffusion, and the n array is
-    # the mirror image of the p array.
+    # rows. Each bit of a trim array is one device with a finger a unit, so
+    # the units of a bit share their diffusion, and the n array is the mirror
+    # image of the p array.
     p_array = [mos("n", UNIT * 2**bit, 0.13, "oa", [f"cp{bit}"] * (2**bit + 1), 2**bit) for bit in (3, 2, 1, 0)]
     p_array += [mos("n", HALF_UNIT, 0.13, "oa", ["cph", "cph"])]
     n_array = [flip(mos("n", HALF_UNIT, 0.13, "ob", ["cnh", "cnh"]))]
@@ -163,7 +163,6 @@ CENTRE = {3: [PTAP, mos("n", 1.0, 0.13, "sae", ["vss", "saeb"]),
 # ----------------------------------------------------------------------------
 # PCells
 # ----------------------------------------------------------------------------
-library = pya.Library.library_by_name("SG13_dev")
 cells = {}
 
 
@@ -177,8 +176,7 @@ def pcell(entry):
         key = (kind, w, l, fingers)
         params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": f"{fingers}"}
     if key not in cells:
-        cells[key] = ly.create_cell("ptap1" if key[0] == "ptap1" else ("ntap1" if key[0] == "ntap1" else key[0] + "mos"),
-                                    "SG13_dev", params)
+        cells[key] = ly.create_cell(key[0] if len(key) == 1 else key[0] + "mos", "SG13_dev", params)
     return cells[key]
 
 
@@ -208,17 +206,6 @@ def pack(entries, start, direction):
         lefts.append(x if direction > 0 else x - width)
         x += direction * width
     return lefts
-
-
-def channel_nets(entries, side):
-    nets = []
-    for entry in entries:
-        if entry[0] in ("ptap", "ntap"):
-            found = ["vss" if entry[0] == "ptap" else "vdd"] if side == "sd" else []
-        else:
-            found = entry[5] if side == "sd" else [entry[4]]
-        nets += [net for net in found if net not in nets]
-    return nets
 
 
 def row_width(entries):

@@ -79,7 +79,7 @@ class BenchError(Exception):
     pass
 
 
-LATE = []   # levels of dec taken between the rails
+LATE = []   # levels of dec that had not yet followed the latch nodes
 
 
 # ----------------------------------------------------------------------------
@@ -661,7 +661,7 @@ def main(arguments):
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
 
-    print(f"# decisions taken from the latch nodes with dec between the rails: {len(LATE)}")
+    print(f"# decisions taken from the latch nodes before dec followed them: {len(LATE)}")
     if alone:
         print(f"# lines at {ALONE_DROP * 1e3:.1f} mV below the supply, column as {ALONE_LINE_LOAD} a line")
     else:

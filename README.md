@@ -203,7 +203,7 @@ extracted pairs.
 
 The drawn pair is 113.1 um by 65.0 um (7,352 um2) and carries 516 fF of
 extracted wiring in all. In `signoff run signoff/sense_pair.toml` on the
-tree of this commit it passed the kit's DRC deck with no violation, matched
+tree committed as 0a74ca3 it passed the kit's DRC deck with no violation, matched
 its schematic in LVS (162 devices and 29 ports), and its own row, the
 residual offset after the trim search on the extracted pair alone, was
 0.35 mV to 1.27 mV in ten seeded samples at slow (at most 4 mV); the verdict
@@ -216,7 +216,7 @@ The table below compares the read path at slow with the sense pair's
 schematic and with the extracted pair, in the same netlists otherwise. The
 schematic no longer carries estimated wire loads on the sense pair's nodes,
 since the drawn pair replaced them. Every figure is from `signoff sim` on
-the tree of this commit: the access bench (nominal, -40 C and 85 C) and the
+the circuits committed as 0a74ca3: the access bench (nominal, -40 C and 85 C) and the
 trim bench of signoff/regfile.toml (ten seeded samples at slow and at sf;
 steps, ranges and residuals are given over both amplifiers of every sample).
 The schematic trim run was made before the first buffer inverter's pull-up
@@ -247,7 +247,7 @@ The drawn wiring adds about 24 fF to each latch node, against the 1 fF that
 the schematic had estimated. It slows the decision by about 0.7 ns at slow
 and dilutes the trim, whose unit was widened from 0.41 um to 2.1 um on the
 extracted pair (design notes, section 4.4); with the schematic the same unit
-gives a step near twice the trim_lsb window. The local sense-enable buffer
+gives a step of 4.1 mV to 4.6 mV at slow, over the 2.5 mV of trim_lsb. The local sense-enable buffer
 and its wiring load the macro's sae line more than the schematic's buffer
 did, so its driver in the control block was doubled to keep the split at
 slow under 200 mV (design notes, section 4.5).
