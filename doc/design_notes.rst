@@ -861,3 +861,125 @@ cells' access devices, the precharge and the write driver), and starts from
 60 mV below the supply, the read's common mode at slow that the access bench
 measures on the drawn pair. The macro's own trim bench keeps the read slice
 and the column.
+
+5 Model, logic and CI time
+==========================
+
+5.1 CI past its time limit
+--------------------------
+
+The landing CI run of commit 083e1ea did not finish within its 120 minutes.
+The clean-clone run of commit 0a74ca3 here had taken 120.8 minutes (772 CPU
+minutes on eight cores), and the CI machine was no faster. The logs of that
+run show where the time went. signoff starts runs in the order of the
+benches in the configuration, so the 50 trim samples queued behind the five
+macro runs on the remaining slots, and the five start-up runs and the
+write_strike_copy runs started only after about 3,000 s. The leakage deck at
+fast never left its operating point with the default sparse solver (dynamic
+and true gmin stepping) and used its whole time-out for no figure. The hold
+fault reran write_strike, the longest slice deck (1,781 ns), at five corners
+after the spec check, about 1,350 s.
+
+Four changes followed. The benches are listed longest first, so the many
+short sample runs fill the end. The leakage deck asks for KLU, with which it
+finished in about 3 minutes (21.8 nA a bit, signoff sim at fast). The trim
+bench puts each line's column in its search and offset decks as one
+capacitor, the column's capacitance measured by an AC run at the same corner
+and common mode (23.1 fF a line at slow), which cut a sample from about 270 s
+to about 100 s (signoff sim of two samples at slow each way, with steps of
+2.32 mV to 2.38 mV and ranges of 34.3 mV to 35.6 mV in both). The seeded draws then fall on other devices, so the
+offset of a given sample changes. The hold fault now aims at the held-copy
+check of write_strike_copy (811 ns), which it fails at typical with the
+word line of the held write closed (signoff sim of the patched copy).
+
+KLU was tried for every deck and kept for the leakage deck alone. The macro
+deck at sf ran through with it, 0 errors and 23 calibration cycles, but took
+3,200 s of analysis against 2,973 s with the sparse solver, ten write_quiet
+samples at typical took 137 s each either way, and the struck-write deck
+took over twice as long. A maximum time step of 0.4 ns on the access deck
+moved access by 11 ps and saved no time, so the decks keep their steps.
+
+5.2 Model window taken from time zero
+-------------------------------------
+
+The model's first prediction of the split at typical was 2.5 V. The word-line
+waveform of the timing deck starts at time zero and holds the write of word 0
+before the read, so the integration took in the write's word-line pulse. The
+line now starts at the supply at the read's clock edge, and the bench fails
+if the word line is not low there. The prediction is then 253.2 mV against
+254.4 mV on transistors at typical.
+
+5.3 Latch hanging with equal inputs
+-----------------------------------
+
+The timing deck takes the amplifier's integration time from its latch node
+with both lines held equal. At sf the node never fell to half the supply: the
+latch hung near the middle for the rest of the window, and the measure failed.
+The integration is now taken to end where the node passes 80 % of the supply,
+where both nodes still fall together.
+
+5.4 Trim step of the model
+--------------------------
+
+The model's trim step is a first-order estimate, dC/C times I_D/gm of the
+input pair. With I_D/gm taken from the mismatch copies at a fixed 0.55 V
+gate bias, it came out at 1.47 mV at slow and 1.46 mV at typical against
+2.2 mV to 3.6 mV from the trim bench. Taken from the pair at the read's common
+mode with 2 kohm drain loads, the pair left saturation at typical and the
+step came out at 14.5 mV. The loads are now 500 ohm and noiseless, and C is
+the latch node and the pair's drain together, since the branch current
+discharges both before the latch regenerates. The datasheet compares the
+model's step with the trim bench's at each corner. The logic bench takes the
+step, the offset spread and the noise at typical from model/parameters_typ.json,
+which `make model-parameters` writes from the model bench.
+
+5.5 Model fault that the model tracked
+--------------------------------------
+
+The first planted model fault drew access device XMA4 at half width. The
+second pair's split at typical fell only from 254 mV to 235 mV (8 %), inside
+the 15 % of model_split, because the pull-down and the narrow device's own
+threshold share the current. The fault now mistypes that device's length as
+1.3 um, a slip of the decimal point, and the second pair's split falls to
+63.9 mV against the model's 249.6 mV (signoff sim of the patched copy at
+typical). The model takes its read current from the first pair's path and
+judges both pairs, so it catches an asymmetric cell, not a change common to
+all four access devices, which the block simulation follows.
+
+5.6 Icarus and automatic tasks
+------------------------------
+
+The first logic bench passed with every offset at zero. Icarus's `$fscanf`
+left the variables of an automatic task unchanged without an error. The
+stimulus is now read into static variables, and the bench checks the sum of
+what it read against the sum that the Python side wrote, so a silent read
+fails. The planted logic fault showed it up.
+
+5.7 Synthesised logic in ngspice
+--------------------------------
+
+The logic's gate netlist straight from synthesis has one and2 cell driving
+about 119 clock pins, and its first ngspice run stopped at 146 ns with
+'timestep too small' on clk. The netlist for the supply current is now taken
+after the clock tree (4_cts.odb), 940 cells and about 9,000 transistors with
+the clock buffers, the hold buffers and the port buffers. A run through the
+whole calibration with a 20 ps step ran for over 28 minutes at typical
+without finishing, longer than the macro's power deck. The power bench
+therefore simulates the gated state alone: the cal_done register's output
+is held high by the kit's tie cell, the logic is released from reset with
+the clock running, and its mean current is taken over ten cycles. At
+typical it is 0.089 mA (761 s of analysis, 100 ps steps), more than four
+times the 0.02 mA that the plan allowed. Where it goes was not traced. The
+clock still reaches the reset synchroniser, the cal register and the gate
+itself in this state. The figure is added to the macro's own current as
+power.idd_ma.
+
+5.8 Reset budget of the flow
+----------------------------
+
+With rst_n given the same 4.0 ns input delay as dec, the routed logic had
+0.49 ns of setup slack, on the reset's recovery check at the cal register,
+which is clocked on the falling edge. The core releases reset from a
+register of its own, so the constraint gives rst_n 2.0 ns, with a comment.
+The routed logic then has 1.834 ns of setup slack at slow and 0.115 ns of
+hold slack at fast (flow bench, `signoff sim`).

@@ -40,9 +40,12 @@ is not built yet says so, and its part stands on the pending list.
      - high
      - A half unit is switched onto the side opposite the trim during the
        magnitude steps, so the search rounds. It is released at cal_done.
-     - tests/test_sa_cal.py runs the logic in ngspice through d_cosim with
-       offsets of k + 0.3 and k + 0.7 LSB of both signs, which must end at k
-       and k + 1. The trim bench runs the same search on the transistors.
+     - The logic bench (logic/sa_cal_bench.sv in Icarus, row logic_bench)
+       runs the RTL around 16 amplifier models with offsets of k + 0.3 and
+       k + 0.7 LSB of both signs for k = 0 to 14, which must end at k and
+       k + 1, and seeded populations drawn from the model's spread.
+       tests/test_sa_cal.py runs the same cases through d_cosim in ngspice,
+       and the trim bench runs the search on the transistors.
    * - R3
      - Calibrating with the lines at VDD while a read senses about 50 mV lower
        moves a 30 mV trim by about 3 mV.
@@ -104,9 +107,11 @@ is not built yet says so, and its part stands on the pending list.
        the supply current, unseen in a figure of the macro alone.
      - medium
      - An integrated clock gate stops the logic's clock at cal_done. The
-       figure includes the logic's output buffers now. Its synthesised
-       netlist is not built yet (pending).
-     - power bench.
+       figure includes the logic's output buffers, and the power bench's
+       post script adds the synthesised netlist after the clock tree, on the
+       kit's cell netlists, in its gated state (design notes, section 5.7).
+     - power bench (row supply_current). The gated logic draws 0.089 mA at
+       typical (scripts/logic_power.py alone), over the 0.02 mA budgeted.
    * - R9
      - The plan listed 32 precharge instances for 16 pairs.
      - low
@@ -124,9 +129,11 @@ is not built yet says so, and its part stands on the pending list.
        xtrtol=7 (L11) bring every corner to about the cost of typical.
      - The macro bench took about 3,400 s of analysis a corner after the
        read path was rebuilt (README). The landing CI run of commit 6da8521
-       took 6,970 s, under the 120-minute limit and far over the 30-minute
-       aim, so the finding is open; write_strike alone runs ten times in it
-       (five corners and the hold fault at five).
+       took 6,970 s, and that of commit 083e1ea, the first with the drawn
+       pair, did not finish within 120 minutes. KLU in every deck but the
+       model's noise deck, and the hold fault aimed at write_strike_copy
+       instead of write_strike, followed (design notes, section 5.1).
+       The finding stays open against the 30-minute aim.
    * - S1
      - A strike flips a data-copy register during a write. Nothing reloads it
        in that cycle, so the drivers hold the two pairs apart until the

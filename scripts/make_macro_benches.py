@@ -291,11 +291,12 @@ def power():
     lines = ["Register-file macro: supply current, alternating reads and writes"]
     lines += header("power.sp", "Supply current at 100 MHz, trims at zero")
     lines += ["* The logic is held in reset, so its outputs are static as after calibration.",
-              "* Its output buffers are on the macro's supply; its own gates are not simulated."]
+              "* Its output buffers are on the macro's supply. Its own gates are added by the",
+              "* bench's post script, from the synthesised netlist in its gated state."]
     lines += stim + [""] + instances(calibrate=False) + ["", f".tran {STEP:g}n {stop:.4g}n", ""]
     lines += control_start(["clk", "supply", "i(VDD)"] + bus("dout", BITS)) + read_back(accesses, release, calibrate=False)
     lines += ["", "* mean supply current over whole cycles", f"meas tran idd avg i(VDD) from={start:.4g}n to={end:.4g}n",
-              "let idd_ma = -idd * 1e3", "echo idd_ma = $&idd_ma", "rusage", "quit", ".endc", ".end", ""]
+              "let macro_ma = -idd * 1e3", "echo macro_ma = $&macro_ma", "rusage", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -361,7 +362,10 @@ def leakage():
             one = ((CHECKERBOARD >> bit) & 1) ^ (word % 2)
             levels = ("{vdd}", "0", "{vdd}", "0") if one else ("0", "{vdd}", "0", "{vdd}")
             lines.append(f".ic " + " ".join(f"v(xrf.xarr.xc{word}_{bit}.x{node + 1})={level}" for node, level in enumerate(levels)))
-    lines += ["", f".tran 50p {stop:g}n",
+    lines += ["", "* The default sparse solver stalls in gmin stepping at this deck's operating",
+              "* point at fast; KLU converges.",
+              ".options klu",
+              f".tran 50p {stop:g}n",
               "", ".control", "save i(VDD)", "run", f"meas tran idd avg i(VDD) from={settle:g}n to={stop:g}n",
               f"let leakage_na_per_bit = -idd * 1e9 / {WORDS * BITS}",
               "echo leakage_na_per_bit = $&leakage_na_per_bit", "quit", ".endc", ".end", ""]

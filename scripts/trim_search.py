@@ -326,6 +326,38 @@ def column_loads(supply):
     return lines
 
 
+def column_capacitance_deck(header, netlist, supply, drop, with_pair=True):
+    """One line of a column at 1 MHz: the column of column_loads, and the
+    sense pair reset if with_pair, with the line at the read's common mode."""
+    lines = [
+        "* column capacitance",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vbl bl1 0 {vdd}",
+        f"vblb blb1 0 dc {supply - drop:.5f} ac 1",
+        "vbl2 bl2 0 {vdd}",
+        "vblb2 blb2 0 {vdd}",
+    ]
+    lines += [line.replace(".ic ", ".nodeset ") for line in column_loads(supply)]
+    if with_pair:
+        lines.append("XSP vss bl1 blb1 bl2 blb2" + " vss" * 20 + " dec1 dec2 vdd vss sense_pair")
+    lines += [
+        "",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let capacitance = -imag(i(vblb)) / (2 * pi * 1e6)",
+        "print capacitance",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def latch_nodes(netlist):
     """The latch nodes as the netlist names them. An extracted sense pair is
     flat, with xa1/oa written xa1_oa."""
@@ -334,7 +366,7 @@ def latch_nodes(netlist):
             for number in (1, 2) for node in ("oa", "ob")}
 
 
-def deck(slots, header, netlist, title, drop, supply, alone=False):
+def deck(slots, header, netlist, title, drop, supply, alone=False, column=None):
     latch = latch_nodes(netlist)
     lines = [
         f"* trim search, {title}",
@@ -393,7 +425,12 @@ def deck(slots, header, netlist, title, drop, supply, alone=False):
         lines += ["", "* sense pair and loads", "XDUT " + " ".join(ports) + " sense_pair",
                   f"XCD1 dec1 vss cparasitic c={ALONE_DEC_LOAD}", f"XCD2 dec2 vss cparasitic c={ALONE_DEC_LOAD}"]
     else:
-        lines += column_loads(supply)
+        # The column is linear while its word lines are low, so it is one
+        # capacitor a line, measured at this corner, which halves the deck.
+        if column is None:
+            raise BenchError("the column's capacitance has not been measured")
+        lines += ["", "* column loads as their measured capacitance"]
+        lines += [f"XCL{line} {line} vss cparasitic c={column * 1e15:.3f}f" for line in ("bl1", "blb1", "bl2", "blb2")]
         lines += [
             "",
             "* sense pair, C-element and loads",
@@ -566,6 +603,7 @@ class Bench:
         self.alone = alone
         self.runs = 0
         self.drop = ALONE_DROP if alone else None
+        self.column = None
 
     def run(self, name, text):
         """Runs one deck and returns its log."""
@@ -586,12 +624,17 @@ class Bench:
         read = next(cycle for cycle, (write, _) in enumerate(SLICE_CYCLES) if not write)
         values = read_common_mode(self.run("read", slice_deck(self.header, self.netlist)), slice_edge(read))
         self.drop = values["read_cm_drop"]
+        text = self.run("column", column_capacitance_deck(self.header, self.netlist, self.supply, self.drop,
+                                                          with_pair=False))
+        self.column = parse_log(text, ["capacitance"])["capacitance"]
+        if not 1e-15 < self.column < 1e-12:
+            raise BenchError(f"column capacitance {self.column:g} F is out of range")
         return values
 
     def simulate(self, slots, title):
         if self.drop is None:
             raise BenchError("the read's common mode has not been measured")
-        text = deck(slots, self.header, self.netlist, title, self.drop, self.supply, self.alone)
+        text = deck(slots, self.header, self.netlist, title, self.drop, self.supply, self.alone, self.column)
         return slot_decisions(self.run("search" if title.startswith("search") else "offset", text), slots)
 
     def decide(self, codes):
@@ -666,7 +709,8 @@ def main(arguments):
         print(f"# lines at {ALONE_DROP * 1e3:.1f} mV below the supply, column as {ALONE_LINE_LOAD} a line")
     else:
         print(f"# read slice: common mode {read['read_cm_drop'] * 1e3:.1f} mV below the supply, "
-              f"split {read['read_split1'] * 1e3:.1f} mV and {read['read_split2'] * 1e3:.1f} mV at sense enable")
+              f"split {read['read_split1'] * 1e3:.1f} mV and {read['read_split2'] * 1e3:.1f} mV at sense enable; "
+              f"column {bench.column * 1e15:.2f} fF a line")
     lanes = [lane_figures(lane) for lane in flips]
     for number, (final, lane) in enumerate(zip(finals, lanes), 1):
         print(f"# amplifier {number}: code {final.label()}, "

@@ -299,7 +299,7 @@ def test_deck_moves_inputs_during_reset(tmp_path):
              ts.Slot([ts.Code(1, 3)] * 2, [0.004, -0.002])]
     netlist = tmp_path / "n.spice"
     netlist.write_text(SCHEMATIC)
-    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.012, 1.08)
+    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.012, 1.08, column=31e-15)
     assert text.startswith("* trim search")
     assert '.include "h.spice"' in text and f'.include "{netlist}"' in text
     assert "find v(xdut.xa1.oa)" in text
@@ -316,7 +316,7 @@ def test_deck_probes_an_extracted_pair_by_flat_names(tmp_path):
     slots = [ts.Slot([ts.ZERO] * 2, [0.0, 0.0], counted=False), ts.Slot([ts.ZERO] * 2, [0.0, 0.0])]
     netlist = tmp_path / "n.spice"
     netlist.write_text(EXTRACTED)
-    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.0, 1.2)
+    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.0, 1.2, column=31e-15)
     assert "find v(xdut.xa1_oa)" in text and "find v(xdut.xa2_ob)" in text
     assert "xa1.oa" not in text
 
@@ -325,12 +325,12 @@ def test_deck_floats_the_lines_before_sense_enable(tmp_path):
     slots = [ts.Slot([ts.ZERO] * 2, [0.0, 0.0], counted=False), ts.Slot([ts.ZERO] * 2, [0.0, 0.0])]
     netlist = tmp_path / "n.spice"
     netlist.write_text(SCHEMATIC)
-    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.0, 1.2)
+    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.0, 1.2, column=31e-15)
     assert "sbl1 bls1 bl1 switch 0 line_switch" in text
     opened = ts.START - ts.ISOLATE
     assert f"vswitch switch 0 pulse(1 0 {opened:.4g} " in text
     assert ts.SAE_HIGH < ts.RECONNECT < ts.CHANGE
-    assert text.count("dice_cell") == ts.WORDS
+    assert text.count("cparasitic c=31.000f") == 4
 
 
 def test_read_slice_needs_a_split():
@@ -367,3 +367,23 @@ def test_deck_of_the_pair_alone(tmp_path):
     assert "dice_cell" not in text and "c_element" not in text and "precharge" not in text
     assert f"XCLbl1 bl1 vss cparasitic c={ts.ALONE_LINE_LOAD}" in text
     assert "vcm cm 0 {vdd-(0.06)}" in text
+
+
+def test_deck_needs_the_measured_column(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* schematic pair\n")
+    slots = [ts.Slot([ts.ZERO, ts.ZERO], [0.0, 0.0])]
+    with pytest.raises(ts.BenchError):
+        ts.deck(slots, Path("h.spice"), netlist, "test", 0.0, 1.2)
+    text = ts.deck(slots, Path("h.spice"), netlist, "test", 0.0, 1.2, column=31.25e-15)
+    assert "XCLblb1 blb1 vss cparasitic c=31.250f" in text
+    assert "dice_cell" not in text
+
+
+def test_column_deck_with_and_without_pair():
+    with_pair = ts.column_capacitance_deck(Path("h.spice"), Path("n.spice"), 1.08, 0.06)
+    alone = ts.column_capacitance_deck(Path("h.spice"), Path("n.spice"), 1.08, 0.06, with_pair=False)
+    assert "sense_pair" in with_pair and "sense_pair" not in alone
+    assert with_pair.count("dice_cell") == ts.WORDS
+    assert "vblb blb1 0 dc 1.02000 ac 1" in alone
+    assert ".ic " not in alone

@@ -1,0 +1,7 @@
+# ============================================================================
+# pre_route_fill.tcl
+# Filler cells ahead of detailed routing
+# ============================================================================
+
+filler_placement $::env(FILL_CELLS)
+check_placement

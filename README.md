@@ -261,10 +261,13 @@ The design files are listed below.
 | cells/ | one hand-written SPICE subcircuit a block; dice_array.spice and regfile.spice are typed by scripts/make_array.py |
 | rtl/ | the calibration logic sa_cal and its d_cosim wrapper |
 | benches/ | ngspice testbenches; macro, access, power, startup and leakage are typed by scripts/make_macro_benches.py, write_strike, write_strike_copy and write_quiet by scripts/make_write_strike.py |
-| scripts/ | the netlist and bench scripts and the trim search |
+| scripts/ | the netlist and bench scripts, the trim search, the logic's gate-level SPICE writer and supply-current bench, and the datasheet's plots |
+| model/ | the Python model of the read path (bit-line development, offset spread, trim quantisation, latch noise) and its bench |
+| logic/ | the self-checking bench of the calibration logic around the model and the reset test, in Icarus Verilog |
+| flow/ | the OpenROAD flow of the calibration logic (configuration, constraints and its script) |
 | signoff/ | the sign-off configurations of the macro and of the drawn sense pair, the locked limits and the pending list; signoff/sweeps/ holds the configuration of a recorded sweep that CI does not run |
 | layout/ | the layout script of the sense pair, the picture script and the own rule script (LU.b and wide-metal spacing) |
-| doc/ | the design review table, the design notes and the layout picture |
+| doc/ | the datasheet with its plots, the design review table, the design notes and the layout picture |
 | tests/ | pytest tests of the scripts and the logic, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## 7 Use
@@ -287,10 +290,18 @@ and the tests (pytest, the own rule script on the drawn sense pair, then
 `make setup` installs what the project uses (Debian's make, g++ and rsync, and
 numpy, scipy and pytest from PyPI, and KLayout's Python module where the
 machine lacks it) and checks for the tools of the machine image (ngspice,
-Verilator, Icarus Verilog, KLayout, signoff and the IHP kit). Both targets
-build the calibration logic with Verilator and the sense pair's GDS with
-KLayout from source first. CI runs `.ci/run`, which calls `make setup test`.
-`make picture` redraws doc/sense_pair_layout.png from the GDS.
+Verilator, Icarus Verilog, KLayout, Yosys, OpenROAD, signoff, the IHP kit and
+the OpenROAD flow scripts under `$FLOW_HOME`). Both targets build the
+calibration logic with Verilator, the sense pair's GDS with KLayout and the
+logic's netlist after the clock tree from source first. The datasheet's
+plots need matplotlib, which `make setup` does not install. CI runs `.ci/run`, which calls `make setup test`.
+`make picture` redraws doc/sense_pair_layout.png from the GDS, and
+`make datasheet-plots` reruns the three recorded runs behind the datasheet's
+other plots and redraws them. `make model-parameters` rewrites
+model/parameters_typ.json, the model's parameters at typical that the logic
+bench reads, from the model bench. `make flow` runs the OpenROAD flow of the
+calibration logic alone, and `make logic-netlist` writes its netlist after
+the clock tree as a SPICE subcircuit on the kit's cells.
 
 Three longer runs are make targets: `make write-strike-sweep` (write strikes
 with onsets in 50 ps steps at slow and sf), `make crossings` (each block's
