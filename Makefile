@@ -59,7 +59,7 @@ generated:
 	python3 scripts/make_macro_benches.py --out build/generated
 	for file in dice_array.spice regfile.spice; do cmp cells/$$file build/generated/$$file; done
 	python3 scripts/make_write_strike.py --out build/generated
-	for file in macro.sp access.sp power.sp startup.sp leakage.sp write_strike.sp write_strike_copy.sp write_quiet.sp; do cmp benches/$$file build/generated/$$file; done
+	for file in macro.sp access.sp power.sp startup.sp leakage.sp write_strike.sp write_strike_copy.sp write_quiet.sp held_copy.sp; do cmp benches/$$file build/generated/$$file; done
 
 # ----------------------------------------------------------------------------
 # Main job and tests

@@ -871,26 +871,32 @@ and the column.
 The landing CI run of commit 083e1ea did not finish within its 120 minutes.
 The clean-clone run of commit 0a74ca3 here had taken 120.8 minutes (772 CPU
 minutes on eight cores), and the CI machine was no faster. The logs of that
-run show where the time went. signoff starts runs in the order of the
-benches in the configuration, so the 50 trim samples queued behind the five
-macro runs on the remaining slots, and the five start-up runs and the
-write_strike_copy runs started only after about 3,000 s. The leakage deck at
-fast never left its operating point with the default sparse solver (dynamic
-and true gmin stepping) and used its whole time-out for no figure. The hold
-fault reran write_strike, the longest slice deck (1,781 ns), at five corners
-after the spec check, about 1,350 s.
+run show where the time went. signoff starts runs in the order of the rows,
+so the 50 trim samples queued behind the five macro runs on the remaining
+slots, and the start-up and write_strike_copy runs started only after about
+3,000 s. The leakage deck at fast never left its operating point with the
+default sparse solver (dynamic and true gmin stepping) and used its whole
+time-out for no figure. The hold fault reran write_strike, the longest slice
+deck (1,781 ns), at five corners after the spec check, about 1,350 s.
 
-Four changes followed. The benches are listed longest first, so the many
-short sample runs fill the end. The leakage deck asks for KLU, with which it
+Three changes followed. The leakage deck asks for KLU, with which it
 finished in about 3 minutes (21.8 nA a bit, signoff sim at fast). The trim
 bench puts each line's column in its search and offset decks as one
 capacitor, the column's capacitance measured by an AC run at the same corner
 and common mode (23.1 fF a line at slow), which cut a sample from about 270 s
 to about 100 s (signoff sim of two samples at slow each way, with steps of
-2.32 mV to 2.38 mV and ranges of 34.3 mV to 35.6 mV in both). The seeded draws then fall on other devices, so the
-offset of a given sample changes. The hold fault now aims at the held-copy
-check of write_strike_copy (811 ns), which it fails at typical with the
-word line of the held write closed (signoff sim of the patched copy).
+2.32 mV to 2.38 mV and ranges of 34.3 mV to 35.6 mV in both). The seeded
+draws then fall on other devices, so the offset of a given sample changes.
+The hold fault first aimed at the held-copy check of write_strike_copy
+(811 ns), which it failed at typical with the word line of the held write
+closed (signoff sim of the patched copy). signoff runs a fault's corners two
+at a time, so that still took about 24 minutes in the CI run of commit
+b4351a5. The held-copy checks now run again on a deck of their own
+(benches/held_copy.sp, 13 cycles, about 75 s a corner), judged by the
+project row held_copy_alone, and the hold fault aims at that row: the
+patched copy fails it with 1 check at typ and slow, the clean one passes
+with 0 (signoff sim). Listing the benches longest first in the
+configuration changed nothing, since the rows set the order.
 
 KLU was tried for every deck and kept for the leakage deck alone. The macro
 deck at sf ran through with it, 0 errors and 23 calibration cycles, but took
@@ -983,3 +989,14 @@ which is clocked on the falling edge. The core releases reset from a
 register of its own, so the constraint gives rst_n 2.0 ns, with a comment.
 The routed logic then has 1.834 ns of setup slack at slow and 0.115 ns of
 hold slack at fast (flow bench, `signoff sim`).
+
+5.9 Header of the power bench's post script
+-------------------------------------------
+
+The clean-clone CI run of commit b4351a5 gave supply_current no value. The
+power bench's post script read its models from the file that
+SIGNOFF_HEADER names, and signoff sets that name for a deck bench's post
+script too but writes the file only for command benches. The script now
+reads the deck's own header from run.sp when the named file is missing, with
+a pytest case for it. The same run's spec check took 4,858 s, with every
+other row as in the datasheet.

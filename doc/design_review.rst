@@ -130,9 +130,10 @@ is not built yet says so, and its part stands on the pending list.
      - The macro bench took about 3,400 s of analysis a corner after the
        read path was rebuilt (README). The landing CI run of commit 6da8521
        took 6,970 s, and that of commit 083e1ea, the first with the drawn
-       pair, did not finish within 120 minutes. KLU in every deck but the
-       model's noise deck, and the hold fault aimed at write_strike_copy
-       instead of write_strike, followed (design notes, section 5.1).
+       pair, did not finish within 120 minutes. The benches were reordered,
+       the trim bench's column became its measured capacitance, the
+       leakage deck got KLU, and the hold fault moved to a 13-cycle
+       held-copy deck (design notes, section 5.1).
        The finding stays open against the 30-minute aim.
    * - S1
      - A strike flips a data-copy register during a write. Nothing reloads it

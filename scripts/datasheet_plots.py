@@ -125,13 +125,13 @@ def strike_deck(path):
 def strike_plot(run, start, out):
     data = columns(run / "strike.txt")
     time = data["time"] * 1e9
-    window = (time > start - 0.5) & (time < start + 8)
+    window = (time > start - 0.5) & (time < start + 12)
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for name in ("v(bl10)", "v(blb10)", "v(bl20)", "v(blb20)"):
         upper.plot(time[window], data[name][window], linewidth=1, label=name[2:-1])
     upper.set_ylabel("lines (V)")
     upper.legend(fontsize=7, ncol=4, loc="lower right")
-    upper.set_title("Write struck on copy 1's driver at typical (tt, 1.2 V, 27 C)")
+    upper.set_title("Write of 1 struck on the copy-1 line bl1 at typical (tt, 1.2 V, 27 C)")
     for name in ("v(clk)", "v(wl3)", "v(hold)", "v(alarm)"):
         lower.plot(time[window], data[name][window], linewidth=1, label=name[2:-1])
     lower.set_ylabel("controls (V)")

@@ -59,10 +59,13 @@ def header_from_deck(text):
 
 
 def find_header(argument):
+    # A deck bench's post script gets SIGNOFF_HEADER naming a file that signoff
+    # writes only for command benches, so the deck's own header is read then.
     if argument:
         return Path(argument).read_text()
-    if os.environ.get("SIGNOFF_HEADER"):
-        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header and Path(header).is_file():
+        return Path(header).read_text()
     if os.environ.get("SIGNOFF_DIR"):
         deck = Path(os.environ["SIGNOFF_DIR"]) / "run.sp"
         if not deck.is_file():

@@ -84,12 +84,18 @@ TARGETS = {
         ("copy2_output_strong", "d20", 1, STRONG, 2),
     ],
     "write_quiet": [],
+    "held_copy": [],
 }
+
+# The held copy is checked again on a deck of its own, short enough for the
+# hold fault to be run at every corner.
+HELD_PARTS = ("write_strike_copy", "held_copy")
 
 TITLES = {
     "write_strike": "strikes on the write driver and lines of one copy",
     "write_strike_copy": "strikes on the data-copy latch and a held copy",
     "write_quiet": "unstruck writes for the seeded-mismatch run",
+    "held_copy": "a copy held wrong for a cycle, on its own",
 }
 
 
@@ -175,7 +181,7 @@ def plan(part, onset_list):
                 cycles.append(dict(we=1, addr=STRUCK_WORD, din=din, kind="struck",
                                    target=target, onset=onset))
 
-    if part == "write_strike_copy":
+    if part in HELD_PARTS:
         cycles.append(dict(we=1, addr=STRUCK_WORD, din=1, kind="held"))
         cycles.append(dict(we=1, addr=OTHER_WORD, din=0, kind="after_held"))
         cycles.append(dict(we=0, addr=OTHER_WORD, din=0, kind="read"))
@@ -475,7 +481,7 @@ RCAL cal_src cal {SOURCE_OHMS}""")
         out.append(f"IS{index} {terminals} exp(0 {amplitude * strength:.4e} {start:.3f}n "
                    f"{RISE * 1e12:.1f}p {start:.3f}n {fall * 1e12:.2f}p)")
 
-    if part == "write_strike_copy":
+    if part in HELD_PARTS:
         held = next(index for index, cycle in enumerate(cycles) if cycle["kind"] == "held")
         begin, end = edge(held) - 0.5, edge(held + 1) - 0.5
         out.append(f"""
@@ -511,7 +517,7 @@ BSPLIT2 split2 0 v=v(bl20)-v(blb20)
         skew_figures(cycles, quiet, out)
     if TARGETS[part]:
         struck_figures(cycles, out, part == "write_strike")
-    if part == "write_strike_copy":
+    if part in HELD_PARTS:
         held_figures(cycles, out)
     out.append("\n.end")
     return "\n".join(out) + "\n"

@@ -61,6 +61,16 @@ def test_supply_is_read_from_the_header():
         lp.supply_of(HEADER.replace(".param vdd=1.2\n", ""))
 
 
+def test_post_script_reads_the_deck_when_the_named_header_is_missing(monkeypatch, tmp_path):
+    deck = "* run at tt, 1.2 V, 27 C\n" + HEADER + ".include cells.spice\nVDD supply 0 1.2\n"
+    (tmp_path / "run.sp").write_text(deck)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert lp.find_header(None) == HEADER
+    (tmp_path / "header.spice").write_text("* own header\n")
+    assert lp.find_header(None) == "* own header\n"
+
+
 def test_missing_header_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)

@@ -1,0 +1,390 @@
+==========================================================
+Radiation-hardened 16 x 8 DICE register file, IHP SG13G2
+==========================================================
+
+1 Description
+=============
+
+The macro is a synchronous single-port register file of 16 words by 8 bits
+for a processor core in a radiation environment, on IHP SG13G2 with sg13_lv
+devices, for 1.08 V to 1.32 V and -40 C to 85 C. Every bit is a
+twelve-transistor DICE cell, so one struck node never flips a word. Each bit
+has two bit-line pairs, each read by its own StrongARM sense amplifier, and
+the two decisions merge in a C-element, so one upset amplifier cannot drive a
+wrong value onto dout. A write drives both pairs from two upset-hardened
+data copies, and a holding block stretches the word line and the write
+drivers while the copies disagree. The amplifiers' offsets are trimmed at
+power-up by switched MOS capacitors, which a successive-approximation search
+in the calibration logic (sa_cal, SystemVerilog) sets at the common mode of
+a read.
+
+Every figure in this datasheet states where it comes from: the Python model
+(model/), the schematic netlists (hand-written SPICE with estimated wire
+loads), or the extracted layout (the drawn sense pair, capacitance only),
+and names the run that made it. Unless a figure says otherwise, the run is
+the CI run, `.ci/run` on a clean clone of commit b4351a5 on this machine,
+whose `signoff run` printed every figure and judged it against the
+specification's limits. Its spec check finished in 4,858 s with every figure
+but the supply current, whose post script failed (design notes, section
+5.9), and the run was stopped in its fault check. Figures of the macro come from ngspice with every
+analog block as transistors and the calibration logic co-simulated through
+d_cosim, so they are schematic figures with the sense pairs extracted.
+
+2 Block diagram
+===============
+
+The blocks and the signals between them are shown below.
+
+::
+
+            addr[3:0] we din[7:0] clk rst_n
+                 |     |     |     |
+          +------v-----v-----v-----v------+     cal, trim and half codes of 16 amplifiers
+          |  control: input latches,      |<--------------------------------+
+          |  pulse chains, windows        |                                 |
+          +--+-----+-------+-------+------+                                 |
+     wl_en   | pre_n,eq_n  | wen   | sae, awin                              |
+          +--v--+  |   +---v-------v-------------------------+              |
+          | row |  |   | write drivers (copy 1, copy 2)      |  hold   +----+-------+
+          | dec |  |   | holding block: XOR alarm, delay,    |-------> | sa_cal      |
+          | and |  |   | OR-AND latch, alarm register        |         | (logic)     |
+          | wl  |  |   +--------------------+----------------+         +----^-------+
+          | drv |  +--> precharge and equalise, 16 pairs                      |
+          +--+--+                          |                                  |
+     wl[15:0]|      +----------------------v---------------+                  |
+             +----->| DICE array 16 x 8, bl1 blb1 bl2 blb2 |                  |
+                    +----------------------+---------------+                  |
+                                           |  per bit: 2 pairs                |
+                    +----------------------v---------------+   dec[15:0]      |
+                    | 8 sense pairs: 16 StrongARM with     |------------------+
+                    | trim and SR latches, 8 C-elements    |----> dout[7:0]
+                    +--------------------------------------+
+
+3 Pins
+======
+
+The macro's pins are listed below. Inputs are sampled at the rising edge of
+clk, through latches that are transparent while clk is low.
+
+========== ========= ====================================================================
+Pin        Direction Function
+========== ========= ====================================================================
+clk        in        clock up to 100 MHz, high at least 4.5 ns and low at least 2.0 ns
+rst_n      in        asynchronous reset, low active, whose release starts calibration
+we         in        1 writes din to addr, 0 reads addr
+addr[3:0]  in        word address
+din[7:0]   in        write data, captured twice (copy 1 and copy 2)
+dout[7:0]  out       read data, held from one read to the next
+alarm      out       high for the cycle after a write in which the two copies disagreed
+cal_done   out       high once every amplifier is trimmed
+vdd, vss   supply    1.08 V to 1.32 V
+========== ========= ====================================================================
+
+A core that sees alarm high writes the word again. Writes and reads are
+ignored until cal_done is high.
+
+4 Operation and timing
+======================
+
+A read opens the addressed word line at the rising clock edge. Sense enable
+has its own timing path and fires once the split has grown to about 150 mV
+at slow. The read's word line closes once sense enable has risen, so the
+cell stops discharging the low line. Each amplifier's decision is held in
+its SR latch, and the C-element passes the value to dout only when both
+amplifiers of the bit agree. A write drives both bit-line pairs from the two
+data copies for one word-line pulse (Twl, 1.0 ns at typical). Every window
+closes at the falling clock edge at the latest, and precharge, equalisation
+and the amplifiers' reset take place while clk is low.
+
+The timing figures are listed below. Access runs from the clock pin to dout
+into 20 fF, with the slowest word written with a pattern and its inverse so
+that every bit rises and falls.
+
+====================================== ============= =================================== ========
+Parameter                              Limit         Value                               Corner
+====================================== ============= =================================== ========
+Read access, clk pin to dout           at most 4 ns  3.054 ns at -40 C, 3.047 ns at 85 C slow
+Least split at sense enable            28 to 200 mV  189.0 mV at -40 C, 181.3 mV at 85 C slow
+Common-mode drop at sense enable       at most 80 mV 63.7 mV at -40 C, 60.3 mV at 85 C   slow
+Calibration, reset release to cal_done at most 40    23 cycles                           all five
+Cell flip time over half of Twl        at most 1.0   0.60 at slow, 0.54 at sf            slow, sf
+====================================== ============= =================================== ========
+
+All five are schematic figures with the sense pairs extracted, from the CI
+run. The access row is judged at slow only, where the specification states
+it.
+
+5 Electrical characteristics
+============================
+
+The figures below are judged at the five corners of the table that follows.
+Slow is cold for headroom, sf is the write-margin corner and fs the
+read-disturb corner of the array.
+
+====== ======= ======= ======== ==========
+Corner Process Supply  Temp.    Parasitics
+====== ======= ======= ======== ==========
+typ    tt      1.20 V  27 C     typical
+slow   ss      1.08 V  -40 C    worst case
+fast   ff      1.32 V  85 C     best case
+sf     sf      1.08 V  -40 C    typical
+fs     fs      1.32 V  85 C     typical
+====== ======= ======= ======== ==========
+
+The main figures over the corners are listed below.
+
+============================================== ============== ======================================= ========
+Parameter                                      Limit          Value                                   Corners
+============================================== ============== ======================================= ========
+Write-read errors, checkerboard and inverse    0              0                                       all five
+Alarms in unstruck writes                      0              0 (macro), 0 in 50 seeded slice samples all five
+Supply current, 100 MHz, reads and writes      at most 0.6 mA 0.556 mA (logic included)               typ
+Standby leakage a bit (stretch)                at most 4 nA   21.8 nA, unmet                          fast
+Stray enables through power-up and calibration 0              0                                       all five
+Copy-to-copy skew, unstruck writes (reported)  none           at most 27.8 ps in 50 seeded samples    all five
+============================================== ============== ======================================= ========
+
+The supply current is the macro's own mean current over ten writes and ten
+reads with the trims at zero (0.467 mA in the CI run, schematic with the
+sense pairs extracted) plus the calibration logic's current in its gated
+state after calibration, from its synthesised netlist after the clock tree
+on the kit's cell netlists (0.089 mA, scripts/logic_power.py run alone at
+typical on the same netlist). The leakage row is a stretch row, measured at fast
+and 85 C, where the access devices of the 128 cells and the periphery leak
+most, and it is not met.
+
+6 Radiation behaviour
+=====================
+
+A strike on one storage node of a DICE cell is restored by the other three.
+In hold, a 200 uA double-exponential pulse (0.04 ns rise, 0.38 ns fall) on
+each of the four nodes in both states upsets no cell at any corner. In a
+write, the two bit-line pairs are driven from two data copies, each a DICE
+latch, and the holding block compares them on the lines. A strike that makes
+them disagree raises hold, which keeps the word line and the drivers on
+until one chain delay after the disagreement ends, and registers the alarm
+pin for the next cycle, so the core writes the word again.
+
+The specified strike is a 100 uA, 200 ps pulse on every node of copy 1's
+write driver, its data inverter and both copy-1 lines (write_strike), and on
+the four storage nodes and the output of the copy-1 latch (write_strike_copy),
+with onsets from 0.5 ns to 3.8 ns after the clock edge in 0.3 ns steps, in
+0-to-1 and 1-to-0 writes. The results are listed below.
+
+========================================== ======= ====== ====== ====== ====== ======
+Figure                                     Limit   typ    slow   fast   sf     fs
+========================================== ======= ====== ====== ====== ====== ======
+Upsets, 200 uA strike in hold              0       0      0      0      0      0
+Wrong writes, driver and line strikes      0       0      0      0      0      0
+Strikes that made the copies disagree      --      6      7      2      7      2
+Missed alarms of those strikes             0       4      2      0      2      0
+Struck writes left unstretched             0       0      0      0      0      0
+Wrong writes, copy-latch strikes           0       0      0      0      0      0
+Missed alarms, copy-latch strikes          0       1      0      0      0      0
+Held-copy checks failed                    0       0      0      0      0      0
+========================================== ======= ====== ====== ====== ====== ======
+
+Every figure is a schematic figure from the CI run. The missed alarms are
+open items of the specification's strike_alarm row and of the project's
+strike_alarm_copy row (section 11). Every struck write still wrote the right
+value and every hold strike left the cell intact. The one missed alarm on
+the copy latch is a strike of four times the specified charge on the copy-2
+output, 0.5 ns after the edge, which pulled the lines 0.61 V apart for a
+moment.
+
+The plot below shows a struck write of 1 at typical: a strike on bl1 2.0 ns
+after the clock edge pulls the copy-1 line to about half the supply after
+the word-line pulse has ended, hold rises, the word line opens again until
+one chain delay after the copies agree, and the alarm pin is high for the
+next cycle (schematic, the write_strike deck at typ with its waveforms
+written out, `make datasheet-plots`).
+
+.. image:: struck_write.png
+
+7 Calibration
+=============
+
+Calibration starts at the release of rst_n and takes 23 clock cycles. The
+logic holds cal high, which blocks writes and makes every cycle a
+calibration read: both lines of every pair are discharged together to the
+common mode that a read has at sense enable, the equaliser opens, and sense
+enable fires at the read's own delay, so each amplifier sees equal inputs at
+the read's common mode. The search sets the sign first and then the four
+magnitude bits from the most significant, each step one discarded and three
+counted decisions with a majority vote. During the magnitude steps a half
+unit is switched onto the side opposite the trim, so the search rounds to
+the nearest code. All 16 amplifiers are searched together, the half units
+are released, and cal_done rises.
+
+The trim figures below come from the trim bench, which runs the search as the
+logic does and then measures the offset at the read's common mode, on the
+extracted sense pair with ten seeded mismatch samples at each corner and
+both amplifiers of each sample (CI run).
+
+================================== ============== =============== =============== =============== =============== ===============
+Figure                             Limit          typ             slow            fast            sf              fs
+================================== ============== =============== =============== =============== =============== ===============
+Offset after the search            at most 4 mV   0.35 to 1.97 mV 0.35 to 1.27 mV 0.35 to 2.66 mV 0.58 to 1.50 mV 0.35 to 2.66 mV
+Offset with the trim at zero       none           0.81 to 20.0 mV 0.35 to 18.9 mV 1.04 to 21.4 mV 0.58 to 19.3 mV 0.81 to 21.2 mV
+Trim step, one magnitude code      1.5 to 2.5 mV  3.38 to 3.65 mV 2.28 to 2.46 mV 4.38 to 4.62 mV 2.40 to 2.58 mV 4.41 to 4.66 mV
+Smaller full-scale trim            at least 30 mV 50.2 mV         33.3 mV         64.8 mV         34.7 mV         65.0 mV
+================================== ============== =============== =============== =============== =============== ===============
+
+The step is judged at slow and sf, where the input pair's overdrive and so
+the step are least and the range binds. At sf five of the ten samples step
+by more than 2.5 mV (up to 2.58 mV), so the trim_lsb row is not met
+(section 11). The logic bench (section 9) runs the same search around the
+model's amplifiers.
+
+The plot below shows the offset after the search against the offset with
+the trim at zero at slow, from the model's equations of trim quantisation
+and rounding with the model's step and with the trim bench's step, and the
+trim bench's amplifiers on the extracted pair (two seeded samples,
+`make datasheet-plots`).
+
+.. image:: trim_transfer.png
+
+8 Model
+=======
+
+The model (model/, Python with numpy and scipy) covers bit-line development,
+offset spread, trim quantisation and rounding, and latch noise. Its
+parameters come from block simulations that its bench runs at each corner
+through the same netlists as the macro: the cell's read current against
+line and word-line voltage (a DC sweep), the line's capacitance (an AC run
+of a column with 16 cells, the precharge, the write driver, the sense pair's
+input and the wire), the word line and sense enable of the control and
+decoder (a transient), the threshold spread of the amplifier's pair devices
+(40 copies each with the kit's mismatch and a fixed seed), the input pair's
+noise density (`.noise`), and the trim unit's and latch nodes' capacitance.
+The split at sense enable follows from C dV/dt = -I(V, V_wl(t)) from the
+read's clock edge to sense enable. It is compared with the split that a read
+slice of the macro (control, decoder, one column, the extracted sense pair)
+gives on transistors, for both pairs of the bit. ngspice has no noise
+analysis of a clocked circuit, so the decision noise is an estimate: the
+pair's white input density over a bandwidth of 1/(2 T) for an integration
+time T.
+
+The model's figures at each corner are listed below, from the model bench in
+the CI run. The transistor split is the lesser of the read slice's two pairs
+(schematic with the extracted sense pair), and the error is that of the pair
+farther from the model.
+
+=================================== ========= ========= ========= ========= =========
+Figure                              typ       slow      fast      sf        fs
+=================================== ========= ========= ========= ========= =========
+Split at sense enable, model        253.2 mV  217.0 mV  285.7 mV  177.1 mV  311.9 mV
+Split at sense enable, transistors  254.4 mV  200.0 mV  277.1 mV  178.7 mV  314.3 mV
+Model error (at most 15 %)          0.45 %    8.50 %    3.10 %    0.87 %    0.76 %
+Offset spread, one sigma, model     8.25 mV   7.13 mV   9.14 mV   7.36 mV   8.97 mV
+Trim step, model                    4.41 mV   2.84 mV   5.19 mV   2.78 mV   4.21 mV
+Decision noise, model (estimate)    0.198 mV  0.145 mV  0.251 mV  0.150 mV  0.242 mV
+=================================== ========= ========= ========= ========= =========
+
+The offset spread of the trim bench's 20 amplifiers a corner (offsets with
+the trim at zero, signed by the sign that the search chose) is 6.1 mV to
+6.7 mV, so the model's first-order spread is 20 % to 40 % high. Its trim
+step is 23 % to 31 % above the trim bench's at typical, slow and fast and
+8 % to 10 % lower at sf and fs (design notes, section 5.4). The read failure
+probability at slow, from the model's split, step, spread and noise, is
+6e-251 ppm against the 1 ppm of the specification's stretch row. The split
+exceeds the worst residual offset by more than 100 times the noise, so the
+figure says only that a read does not fail by offset and noise at this
+split.
+
+The plot below shows the read of word 0 at slow on transistors with the
+model's line (model bench at slow, `make datasheet-plots`).
+
+.. image:: read_slow.png
+
+9 Calibration logic
+===================
+
+The calibration logic (rtl/sa_cal.sv) is a 16-lane sign-magnitude
+successive-approximation search with one shared sequencer and a 5-bit code
+for each amplifier. An integrated clock gate stops its clock once cal_done is
+high. In the macro's benches it runs inside ngspice through d_cosim
+(Verilator), and its 162 outputs enter the macro through sg13g2_buf_1 cells.
+
+Its self-checking testbench (logic/sa_cal_bench.sv, Icarus Verilog) puts 16
+amplifier models around the RTL. Each model decides from its offset, the
+trim that the logic's outputs set and Gaussian noise, with the offset
+spread, the trim step and the noise taken from the model at typical
+(model/parameters_typ.json). It runs 20 seeded populations, the directed
+offsets of (k + 0.3) and (k + 0.7) LSB of both signs, which must end at
+codes k and k + 1, and offsets beyond full scale, with and without noise,
+480 lanes in all, and checks every code, the 23-edge timing of cal_done and
+cal, the half units and the hold of the codes after calibration. A reset
+test (logic/sa_cal_unknown.sv) counts outputs unknown after reset, and a
+planted fault (the half unit on the trim's own side) must fail the bench.
+
+The logic goes through the stock OpenROAD flow scripts with sg13g2_stdcell by
+flow/run_flow.py, timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty with a 5 % derate at 100 MHz. The results are listed below.
+
+====================================== ============== ============================
+Figure                                 Limit          Value
+====================================== ============== ============================
+Failures of the logic bench            0              0 of 480 lanes
+Outputs unknown after reset            0              0 in 229 samples
+Setup slack, worst of slow and fast    at least 0 ns  1.834 ns (slow)
+Hold slack, worst of slow and fast     at least 0 ns  0.115 ns (fast)
+Routing and DRC violations             0              0
+Core area (reported)                   none           23,442 um2 (cell area 14,493 um2)
+====================================== ============== ============================
+
+The figures are from the logic and flow benches in the CI run. The routed
+logic has 940 cells with its clock tree, hold and port buffers. The planted
+logic fault failed 8,033 checks of the bench in the CI run's fault check.
+
+10 Layout
+=========
+
+One bit's sense pair, with both amplifiers, their trim arrays and half
+units, the trim inverters, buffers and SR latches, is drawn by
+layout/sense_pair.py from the kit's SG13_dev PCells. The matched devices are
+split into units of two fingers placed A B B A between dummies, the p and n
+trim arrays are mirror images about each amplifier's centre, and amplifier 2
+is the mirror image of amplifier 1. The critical pairs (oa and ob, da and
+db, bl and blb) run on nested tracks with the row's rail as a shield on both
+sides. Every bench of the macro simulates the extracted pairs (capacitance
+only). The rest of the macro is not drawn and carries estimated wire loads.
+
+.. image:: sense_pair_layout.png
+
+======================================== =================================================
+Figure                                   Value
+======================================== =================================================
+Size                                     113.1 um x 65.0 um (7,352 um2)
+Extracted wiring                         516 fF in all, about 24 fF on each latch node
+Kit DRC deck                             no violation
+LVS against cells/sense_pair.spice       matched, 162 devices and 29 ports
+Offset after the search, pair alone      0.35 mV to 1.27 mV, ten seeded samples at slow
+======================================== =================================================
+
+These are figures of `signoff run signoff/sense_pair.toml` in the clean-clone
+CI run of commit 0a74ca3; the pair's layout and its own bench have not
+changed since. The own rule script (layout/rules.py) finds no violation of
+LU.b or of the wide-metal spacing on Metal1 to Metal5.
+
+11 Open items
+=============
+
+The items below are not met. Each stands in `signoff/pending` with its
+best figure.
+
+- trim_lsb: the trim step at sf is up to 2.58 mV against 2.5 mV, in five of
+  ten samples, after three recorded attempts. The step follows the input
+  pair's overdrive and varies by about 10 % over the samples.
+- strike_alarm: 4 missed alarms at typical and 2 at slow and sf, after
+  three recorded attempts. A comparator of each line against a fixed level
+  cannot tell a line that lags by about 60 ps after a predriver strike from
+  the copy skew of unstruck writes (up to 28 ps).
+- strike_alarm_copy (a row of the project): one missed alarm at typical, on
+  a strike of four times the specified charge (attempt 1 of 3).
+- leakage (stretch): 21.8 nA a bit at fast against 4 nA.
+
+The make target `crossings` ran each block's shortest bench at fast, 1.08 V
+and 85 C on commit 6da8521, before the sense pair was drawn. Its failures
+are listed too: two missed alarms, a trim step of 3.1 mV, and 23 runt
+word-line pulses in one seeded start-up sample.

@@ -260,7 +260,7 @@ The design files are listed below.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; dice_array.spice and regfile.spice are typed by scripts/make_array.py |
 | rtl/ | the calibration logic sa_cal and its d_cosim wrapper |
-| benches/ | ngspice testbenches; macro, access, power, startup and leakage are typed by scripts/make_macro_benches.py, write_strike, write_strike_copy and write_quiet by scripts/make_write_strike.py |
+| benches/ | ngspice testbenches; macro, access, power, startup and leakage are typed by scripts/make_macro_benches.py, write_strike, write_strike_copy, write_quiet and held_copy by scripts/make_write_strike.py |
 | scripts/ | the netlist and bench scripts, the trim search, the logic's gate-level SPICE writer and supply-current bench, and the datasheet's plots |
 | model/ | the Python model of the read path (bit-line development, offset spread, trim quantisation, latch noise) and its bench |
 | logic/ | the self-checking bench of the calibration logic around the model and the reset test, in Icarus Verilog |
