@@ -110,7 +110,7 @@ $(LOGIC_NETLIST): $(FLOW_SOURCES) scripts/gate_spice.py
 datasheet-plots: all
 	mkdir -p build/plots
 	signoff sim signoff/regfile.toml model --corner slow --out build/plots/model_slow
-	signoff sim signoff/regfile.toml trim --corner slow --samples 2 --out build/plots/trim_slow
+	signoff sim signoff/regfile.toml trim --corner slow --out build/plots/trim_slow
 	cp benches/write_strike.sp build/plot_strike.sp
 	python3 scripts/datasheet_plots.py --strike-deck build/plot_strike.sp
 	signoff sim signoff/regfile.toml write_strike --corner typ -D strike_deck=build/plot_strike.sp --out build/plots/strike

@@ -22,13 +22,16 @@ Every figure in this datasheet states where it comes from: the Python model
 (model/), the schematic netlists (hand-written SPICE with estimated wire
 loads), or the extracted layout (the drawn sense pair, capacitance only),
 and names the run that made it. Unless a figure says otherwise, the run is
-the CI run, `.ci/run` on a clean clone of commit b4351a5 on this machine,
+the CI run, `.ci/run` on a clean clone of commit 0d7a90e on this machine,
 whose `signoff run` printed every figure and judged it against the
-specification's limits. Its spec check finished in 4,858 s with every figure
-but the supply current, whose post script failed (design notes, section
-5.9), and the run was stopped in its fault check. Figures of the macro come from ngspice with every
-analog block as transistors and the calibration logic co-simulated through
-d_cosim, so they are schematic figures with the sense pairs extracted.
+specification's limits (98 minutes, SIGNOFF OPEN with every failure
+on the pending list, and SIGNOFF PASS for the drawn pair). The plots of the
+read and of the trim
+transfer are drawn from the CI run of commit b4351a5, which printed the same
+figures but no supply current (design notes, section 5.9). Figures of the macro come
+from ngspice with every analog block as transistors and the calibration
+logic co-simulated through d_cosim, so they are schematic figures with the
+sense pairs extracted.
 
 2 Block diagram
 ===============
@@ -145,12 +148,11 @@ Copy-to-copy skew, unstruck writes (reported)  none           at most 27.8 ps in
 ============================================== ============== ======================================= ========
 
 The supply current is the macro's own mean current over ten writes and ten
-reads with the trims at zero (0.467 mA in the CI run, schematic with the
-sense pairs extracted) plus the calibration logic's current in its gated
-state after calibration, from its synthesised netlist after the clock tree
-on the kit's cell netlists (0.089 mA, scripts/logic_power.py run alone at
-typical on the same netlist). The leakage row is a stretch row, measured at fast
-and 85 C, where the access devices of the 128 cells and the periphery leak
+reads with the trims at zero (0.467 mA, schematic with the sense pairs
+extracted) plus the calibration logic's current in its gated state after
+calibration, from its synthesised netlist after the clock tree on the kit's
+cell netlists (0.089 mA), both from the power bench in the CI run. The leakage row is a stretch row, measured at
+fast and 85 C, where the access devices of the 128 cells and the periphery leak
 most, and it is not met.
 
 6 Radiation behaviour
@@ -176,7 +178,7 @@ Figure                                     Limit   typ    slow   fast   sf     f
 ========================================== ======= ====== ====== ====== ====== ======
 Upsets, 200 uA strike in hold              0       0      0      0      0      0
 Wrong writes, driver and line strikes      0       0      0      0      0      0
-Strikes that made the copies disagree      --      6      7      2      7      2
+Strikes that made the copies disagree      >= 1    6      7      2      7      2
 Missed alarms of those strikes             0       4      2      0      2      0
 Struck writes left unstretched             0       0      0      0      0      0
 Wrong writes, copy-latch strikes           0       0      0      0      0      0
@@ -238,9 +240,10 @@ model's amplifiers.
 
 The plot below shows the offset after the search against the offset with
 the trim at zero at slow, from the model's equations of trim quantisation
-and rounding with the model's step and with the trim bench's step, and the
-trim bench's amplifiers on the extracted pair (two seeded samples,
-`make datasheet-plots`).
+and rounding with the model's step and with the trim bench's mean step, and
+the trim bench's 20 amplifiers on the extracted pair (ten seeded samples at
+slow, and the model bench at slow, both from the CI run of commit b4351a5;
+`make datasheet-plots` makes the same plot from runs of its own).
 
 .. image:: trim_transfer.png
 
@@ -281,19 +284,21 @@ Trim step, model                    4.41 mV   2.84 mV   5.19 mV   2.78 mV   4.21
 Decision noise, model (estimate)    0.198 mV  0.145 mV  0.251 mV  0.150 mV  0.242 mV
 =================================== ========= ========= ========= ========= =========
 
-The offset spread of the trim bench's 20 amplifiers a corner (offsets with
-the trim at zero, signed by the sign that the search chose) is 6.1 mV to
-6.7 mV, so the model's first-order spread is 20 % to 40 % high. Its trim
-step is 23 % to 31 % above the trim bench's at typical, slow and fast and
-8 % to 10 % lower at sf and fs (design notes, section 5.4). The read failure
+The standard deviation of the trim bench's 20 amplifiers a corner (offsets
+with the trim at zero, signed by the sign that the search chose) is 6.1 mV
+to 6.7 mV, so the model's first-order spread is 16 % to 36 % high. Its trim
+step is 12 % to 26 % above the trim bench's mean step at typ, slow, fast and
+sf and 7 % below it at fs (design notes, section 5.4). The read failure
 probability at slow, from the model's split, step, spread and noise, is
 6e-251 ppm against the 1 ppm of the specification's stretch row. The split
 exceeds the worst residual offset by more than 100 times the noise, so the
 figure says only that a read does not fail by offset and noise at this
 split.
 
-The plot below shows the read of word 0 at slow on transistors with the
-model's line (model bench at slow, `make datasheet-plots`).
+The plot below shows the read of word 0 at slow on transistors, schematic
+with the extracted sense pair, with the model's line (model bench at slow in
+the CI run of commit b4351a5; `make datasheet-plots` makes the same plot
+from a run of its own).
 
 .. image:: read_slow.png
 
@@ -330,12 +335,14 @@ Outputs unknown after reset            0              0 in 229 samples
 Setup slack, worst of slow and fast    at least 0 ns  1.834 ns (slow)
 Hold slack, worst of slow and fast     at least 0 ns  0.115 ns (fast)
 Routing and DRC violations             0              0
-Core area (reported)                   none           23,442 um2 (cell area 14,493 um2)
+Core area (reported)                   none           23,442 um2
 ====================================== ============== ============================
 
-The figures are from the logic and flow benches in the CI run. The routed
-logic has 940 cells with its clock tree, hold and port buffers. The planted
-logic fault failed 8,033 checks of the bench in the CI run's fault check.
+The figures are from the logic and flow benches in the CI run. The cells
+take 14,493 um2 of the core (62 %), and the netlist after the clock tree has
+940 cells with the clock, hold and port buffers (own runs of
+flow/run_flow.py). The planted logic fault failed 8,033 checks of the bench
+in the CI run's fault check.
 
 10 Layout
 =========
@@ -381,7 +388,9 @@ best figure.
   cannot tell a line that lags by about 60 ps after a predriver strike from
   the copy skew of unstruck writes (up to 28 ps).
 - strike_alarm_copy (a row of the project): one missed alarm at typical, on
-  a strike of four times the specified charge (attempt 1 of 3).
+  a strike of four times the specified charge, after three recorded
+  attempts. The lines are at most 0.61 V apart, 7 mV over the level at
+  which the bench counts a disagreement.
 - leakage (stretch): 21.8 nA a bit at fast against 4 nA.
 
 The make target `crossings` ran each block's shortest bench at fast, 1.08 V

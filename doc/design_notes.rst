@@ -1000,3 +1000,32 @@ script too but writes the file only for command benches. The script now
 reads the deck's own header from run.sp when the named file is missing, with
 a pytest case for it. The same run's spec check took 4,858 s, with every
 other row as in the datasheet.
+
+5.10 Lower comparator threshold, tried and reverted (strike_alarm_copy, attempt 2)
+----------------------------------------------------------------------------------
+
+The copy-latch strike that is missed at typical is the strike of four times
+the specified charge on the copy-2 output, pushing it up 0.5 ns after the
+edge. It leaves the lines at most 0.608 V apart, and only briefly. The
+comparator's input inverters (0.3 um n, 1.6 um p) switch at 0.672 V at typ
+(DC sweep of the inverter alone), above that level. Attempt 2 gave them
+1.0 um n and 0.6 um p, which switch at 0.553 V. In write_strike_copy at typ
+(signoff sim, schematic with the extracted sense pairs) the strike was still
+missed, with the lines 0.608 V apart, so the disagreement is too short for
+the comparator's OR, not too small for its inverters. In write_strike at typ
+the same change missed 4 alarms of 4 disagreements, against 4 of 6 before.
+The change was reverted.
+
+5.11 Stronger OR with the lower threshold, tried and reverted (strike_alarm_copy, attempt 3)
+---------------------------------------------------------------------------------------------
+
+Attempt 3 kept the inverters of attempt 2 (0.553 V at typ) and doubled the
+parallel pull-downs of the comparator's four-input NORs from 1.2 um to
+2.4 um, so that a shorter XOR pulse pulls the OR past half. In
+write_strike_copy at typ (signoff sim) the strike was still missed, with the
+lines 0.607 V apart at most, and no false alarm was raised. The change was
+reverted. The bench counts a disagreement where a line pair is more than
+half the supply apart while the drivers are on, and this strike passes that
+level by 7 mV at its peak. With comparators against a fixed level, as in
+section 2.7, such a case is told from the copy skew of unstruck writes only
+by its size, which here is within the comparator's own threshold spread.

@@ -85,7 +85,7 @@ def trim_points(folders):
 
 def trim_plot(model_log, trim_runs, out):
     lsb = figure_text(model_log, "lsb_mv")
-    measured_lsb = [figure_text(log, "lsb_mv") for log in sorted(Path(trim_runs[0]).glob("**/command.log"))]
+    measured_lsb = [figure_text(log, "lsb_mv") for run in trim_runs for log in sorted(Path(run).glob("**/command.log"))]
     points = trim_points(trim_runs)
     offset = np.linspace(-45, 45, 2001)
 

@@ -90,53 +90,35 @@ reset release.
 
 ## 4 Results
 
-Every figure below is from ngspice on the schematic netlists (estimated wire
-loads, no layout), with the kit's sg13_lv models, and all of them come from
-one run: `.ci/run` on a clean clone of commit 6da8521 on this machine, whose
-`signoff run signoff/regfile.toml` ended SIGNOFF OPEN with its spec check at
-20 of 29 items passed (the CI run). That run predates the drawn sense pair,
-whose trim unit was then 0.41 um wide; section 5 gives the figures of the
-read path with the drawn and extracted pair. The open rows, with their
-figures and reasons, are in `signoff/pending`.
+The datasheet, doc/datasheet.rst, gives every figure over the corners, the
+model, the calibration logic and the drawn sense pair, each marked as coming
+from the model, the schematic or the extracted layout, with the run that made
+it. The main figures are below. They come from ngspice on the schematic
+netlists with the drawn sense pairs extracted (capacitance only), in the
+clean-clone CI run of commit 0d7a90e on this machine (98 minutes; regfile
+SIGNOFF OPEN with every failure on `signoff/pending`, sense_pair SIGNOFF
+PASS, all four planted faults caught). The CI run
+of commit b4351a5 before it printed the same figures but gave the supply
+current no value, because the power bench's post script failed (design
+notes, section 5.9).
 
 | figure | limit | result | corners |
 |---|---|---|---|
 | write-read errors, checkerboard and inverse, calibration through the logic | 0 | 0 | all five |
 | calibration cycles from reset release | at most 40 | 23 | all five |
-| alarms in unstruck writes, macro (project row) | 0 | 0 | all five |
-| read access, clock pin to dout | at most 4.0 ns | 2.344 ns at -40 C, 2.325 ns at 85 C | slow |
-| least split at sense enable (project rows) | 28 mV to 200 mV | 157 mV at -40 C, 140 mV at 85 C | slow |
-| common-mode drop at sense enable (project row) | at most 80 mV | 40 mV at -40 C, 58 mV at 85 C | slow |
-| residual offset after trim | at most 4 mV | 0.12 mV to 2.20 mV | all five, 10 samples each |
-| offset before trim (reported) | none | 1.3 mV to 20.0 mV | all five, 10 samples each |
-| trim step | 1.5 mV to 2.5 mV | 2.05 mV to 2.48 mV at slow, 2.18 mV to 2.59 mV at sf (3 samples over, unmet) | slow, sf, 10 samples each |
-| trim range | at least 30 mV | 30.3 mV at slow, 32.4 mV at sf, 43.5 mV and more elsewhere | all five, 10 samples each |
+| read access, clock pin to dout | at most 4.0 ns | 3.054 ns at -40 C, 3.047 ns at 85 C | slow |
+| residual offset after trim | at most 4 mV | 0.35 mV to 2.66 mV | all five, 10 samples each |
+| trim step | 1.5 mV to 2.5 mV | 2.28 mV to 2.46 mV at slow, 2.40 mV to 2.58 mV at sf (5 samples over, unmet) | slow, sf, 10 samples each |
+| trim range | at least 30 mV | 33.3 mV and more | all five, 10 samples each |
 | upsets after a 200 uA strike in hold | 0 | 0 | all five |
-| write errors, 100 uA strike on a copy's driver and lines | 0 | 0 | all five |
-| strikes that made the copies disagree (project row) | at least 1 | 6 typ, 7 slow, 2 fast, 7 sf, 2 fs | all five |
-| missed alarms of those strikes | 0 | 4 at typ, 2 at slow, 2 at sf, 0 at fast and fs (unmet) | all five |
-| struck writes left unstretched (project row) | 0 | 0 | all five |
-| cell flip time over half of Twl (project row) | at most 1.0 | 0.60 at slow, 0.54 at sf | slow, sf |
-| write errors and missed alarms, strikes on a copy latch | 0 | 0 errors; 1 missed alarm at typ on a strike of four times the charge (unmet) | all five |
-| copy held wrong for a cycle, then another word written and read | 0 | 0 | all five |
-| alarms in unstruck writes, seeded mismatch (project row) | 0 | 0; copy skew at most 27.8 ps, comparator peak at most 1.7% of vdd | all five, 10 samples each |
-| supply current, 100 MHz, trims at zero | at most 0.6 mA | 0.357 mA | typ |
-| stray enables, runt pulses and mid-rail nodes through power-up and calibration | 0 | 0 | all five |
-| standby leakage a bit (stretch) | at most 4 nA | 19.8 nA (unmet, stretch) | fast |
-
-The hold fault (tests/faults/cut_hold.patch) failed strike_stretch at every
-corner in the same run, with 2 (typ), 5 (slow), 2 (fast), 5 (sf) and 2 (fs)
-struck writes left with the word line closed while hold was high, and no
-wrong write. The CI run took 9,260 s, but it shared the machine's eight
-cores with other runs of this work (the macro-mismatch sweep, the crossing
-runs and the attempt in design notes, section 2.7), so its times are not
-the CI's own: the macro bench took 3,945 s (typ), 4,027 s (slow), 4,227 s
-(fast), 4,107 s (sf) and 4,100 s (fs) of ngspice analysis there, against
-3,167 s to 3,384 s in the CI run of commit 6db304e. The landing CI run of
-commit 6da8521, as the project's issue tracker records it, took 6,970 s in
-all, under the 120-minute limit and far over the 30-minute aim. The write_strike
-bench runs ten times in it (five corners, and the hold fault at five
-corners), about 1,500 s each.
+| write errors, 100 uA strikes on a copy's driver, lines and latch | 0 | 0 | all five |
+| missed alarms of strikes that made the copies disagree | 0 | 4 at typ, 2 at slow and sf (unmet); 1 at typ on a copy-latch strike of four times the charge (unmet) | all five |
+| supply current, 100 MHz, logic included | at most 0.6 mA | 0.556 mA (0.467 mA macro, 0.089 mA logic) | typ |
+| stray enables through power-up and calibration | 0 | 0 | all five |
+| standby leakage a bit (stretch) | at most 4 nA | 21.8 nA (unmet) | fast |
+| model against transistors, split at sense enable | at most 15 % | 0.45 % to 8.50 % | all five |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
+| routed logic: setup slack, hold slack, violations | at least 0, at least 0, 0 | 1.834 ns, 0.115 ns, 0 | slow and fast Liberty |
 
 Two sweeps are too long for CI and are run by make targets; their results
 are below, failures too.
