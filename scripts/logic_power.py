@@ -126,33 +126,41 @@ def dec_pattern(lane, supply, edges):
     return " ".join(points)
 
 
+def supply_and_clock(supply):
+    """Supply ramp, clock and reset through the pads' source resistance."""
+    return ["* supply ramp, clock and reset through the pads' source resistance",
+            f"VLOGIC supply 0 pwl(0 0 {RAMP * 1e9:g}n {supply:g})",
+            "VSS vss 0 0",
+            f"VCLK clk_src 0 pulse(0 {supply:g} {FIRST_EDGE * 1e9:g}n "
+            f"{EDGE * 1e9:g}n {EDGE * 1e9:g}n {PERIOD * 0.5e9 - EDGE * 1e9:g}n {PERIOD * 1e9:g}n)",
+            f"RCLK clk_src clk {SOURCE}",
+            f"VRST rst_src 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {(RELEASE + EDGE) * 1e9:g}n {supply:g})",
+            f"RRST rst_src rst_n {SOURCE}"]
+
+
+def logic_with_loads(pins):
+    """The logic on its own supply, every output loaded and no input."""
+    outputs = [pin for pin in pins if not re.fullmatch(r"clk|rst_n|dec\d+", pin)]
+    return ["", "* logic and its output loads", "XLOGIC " + " ".join(pins) + " supply vss sa_cal"] + \
+        [f"C{pin} {pin} 0 {LOAD}" for pin in outputs]
+
+
 def deck(header, netlist, kit_cells, pins, supply):
     edges = int((STOP - FIRST_EDGE) / PERIOD) + 1
     half = supply / 2
-    outputs = [pin for pin in pins if not re.fullmatch(r"clk|rst_n|dec\d+", pin)]
     lines = ["sa_cal synthesised netlist: supply current through calibration and after it",
              header.rstrip(),
              f".include {kit_cells}",
              f".include {netlist}",
              ".options method=gear klu",
              "",
-             "* supply ramp, clock and reset through the pads' source resistance",
-             f"VLOGIC supply 0 pwl(0 0 {RAMP * 1e9:g}n {supply:g})",
-             "VSS vss 0 0",
-             f"VCLK clk_src 0 pulse(0 {supply:g} {FIRST_EDGE * 1e9:g}n "
-             f"{EDGE * 1e9:g}n {EDGE * 1e9:g}n {PERIOD * 0.5e9 - EDGE * 1e9:g}n {PERIOD * 1e9:g}n)",
-             f"RCLK clk_src clk {SOURCE}",
-             f"VRST rst_src 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {(RELEASE + EDGE) * 1e9:g}n {supply:g})",
-             f"RRST rst_src rst_n {SOURCE}",
+             *supply_and_clock(supply),
              "",
              "* decisions, a fixed seeded pattern"]
     for lane in range(LANES):
         lines.append(f"VDEC{lane} dec{lane}_src 0 pwl({dec_pattern(lane, supply, edges)})")
         lines.append(f"RDEC{lane} dec{lane}_src dec{lane} {SOURCE}")
-    lines += ["", "* logic and its output loads",
-              "XLOGIC " + " ".join(pins) + " supply vss sa_cal"]
-    for pin in outputs:
-        lines.append(f"C{pin} {pin} 0 {LOAD}")
+    lines += logic_with_loads(pins)
 
     lines += ["", ".control",
               "set num_threads=1",
@@ -181,26 +189,15 @@ def idle_deck(header, netlist, kit_cells, pins, supply):
     """The gated state only: the netlist of after_calibration, released from
     reset, with the clock running and the decisions low."""
     half = supply / 2
-    outputs = [pin for pin in pins if not re.fullmatch(r"clk|rst_n|dec\d+", pin)]
     lines = ["sa_cal synthesised netlist: supply current after calibration",
              header.rstrip(),
              f".include {kit_cells}",
              f".include {netlist}",
              "",
-             "* supply ramp, clock and reset through the pads' source resistance",
-             f"VLOGIC supply 0 pwl(0 0 {RAMP * 1e9:g}n {supply:g})",
-             "VSS vss 0 0",
-             f"VCLK clk_src 0 pulse(0 {supply:g} {FIRST_EDGE * 1e9:g}n "
-             f"{EDGE * 1e9:g}n {EDGE * 1e9:g}n {PERIOD * 0.5e9 - EDGE * 1e9:g}n {PERIOD * 1e9:g}n)",
-             f"RCLK clk_src clk {SOURCE}",
-             f"VRST rst_src 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {(RELEASE + EDGE) * 1e9:g}n {supply:g})",
-             f"RRST rst_src rst_n {SOURCE}",
+             *supply_and_clock(supply),
              ""]
     lines += [f"RDEC{lane} dec{lane} vss {SOURCE}" for lane in range(LANES)]
-    lines += ["", "* logic and its output loads",
-              "XLOGIC " + " ".join(pins) + " supply vss sa_cal"]
-    for pin in outputs:
-        lines.append(f"C{pin} {pin} 0 {LOAD}")
+    lines += logic_with_loads(pins)
     lines += ["", ".control",
               "set num_threads=1",
               "save i(vlogic) v(cal_done) v(cal)",
