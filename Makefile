@@ -68,7 +68,8 @@ generated:
 	python3 scripts/make_macro_benches.py --out build/generated
 	for file in dice_array.spice regfile.spice; do cmp cells/$$file build/generated/$$file; done
 	python3 scripts/make_write_strike.py --out build/generated
-	for file in macro.sp access.sp power.sp leakage.sp write_strike.sp write_strike_copy.sp write_quiet.sp held_copy.sp; do cmp benches/$$file build/generated/$$file; done
+	python3 scripts/make_input_timing.py --out build/generated/input_timing.sp
+	for file in macro.sp access.sp power.sp leakage.sp write_strike.sp write_strike_copy.sp write_quiet.sp held_copy.sp input_timing.sp; do cmp benches/$$file build/generated/$$file; done
 
 # ----------------------------------------------------------------------------
 # Main job and tests
@@ -165,6 +166,29 @@ crossings: all
 	signoff sim signoff/regfile.toml hold_strike write_strike trim access --corner fast --at vdd=1.08 --samples 2 --out build/crossings/benches || status=1; \
 	signoff sim signoff/regfile.toml macro --corner fast --at vdd=1.08 --samples 2 -D macro_deck=build/crossings/calibration.sp --out build/crossings/startup || status=1; \
 	exit $$status
+
+# Setup and hold of addr0, we and din0 at the pins, and the copy latches on
+# a data pin driven by the kit's smallest buffers, at the five corners,
+# about 20 CPU minutes a corner.
+.PHONY: input-timing
+input-timing: all
+	signoff sim signoff/sweeps/input_timing.toml input_timing --corner typ,slow,fast,sf,fs -j 5 --out build/input_timing
+
+# The power bench with a checkerboard and its inverse written in turn, so
+# that every data bit and every dout toggles, at typical, about 41 CPU
+# minutes. It fails while the total is over the supply-current limit.
+.PHONY: power-toggle
+power-toggle: all
+	mkdir -p build/power_toggle
+	python3 scripts/make_macro_benches.py --power-toggle build/power_toggle/power_toggle.sp
+	signoff sim signoff/regfile.toml power --corner typ -D power_deck=build/power_toggle/power_toggle.sp --out build/power_toggle/run
+
+# The leakage bench with the clock stopped high, at fast, about 7 CPU minutes.
+.PHONY: leakage-clock-high
+leakage-clock-high: all
+	mkdir -p build/leakage_clock_high
+	python3 scripts/make_macro_benches.py --leakage-clock-high build/leakage_clock_high/leakage_clock_high.sp
+	signoff sim signoff/regfile.toml leakage --corner fast -D leakage_deck=build/leakage_clock_high/leakage_clock_high.sp --out build/leakage_clock_high/run
 
 # The macro bench with seeded mismatch at every corner.
 .PHONY: macro-mismatch

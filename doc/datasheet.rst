@@ -39,9 +39,12 @@ the copy latches' outputs) and the trim unit (1.70 um) have changed. The
 tables of sections 4 to 7, 9 and 11 hold the figures of the clean-clone CI
 run of commit f97eedb (113.5 minutes and 883 CPU minutes on 8 cores, SIGNOFF
 FAIL for the macro's configuration on trim_range alone, which is listed
-since, and SIGNOFF PASS for the drawn pair); the model's table (section 8)
-and the layout's (section 10) still hold those of commit 0d7a90e and of
-commit 0a74ca3.
+since, and SIGNOFF PASS for the drawn pair). The input timing (section 3),
+the two supply-current cases beside the sign-off patterns (section 5) and
+the model's table (section 8) come from runs of their own on the circuits
+of commit b81a23f, which differ from those of f97eedb only in the row
+decoder's split into subcircuits, and the layout's table (section 10) from
+the CI run of commit 0a74ca3.
 
 2 Block diagram
 ===============
@@ -76,8 +79,10 @@ The blocks and the signals between them are shown below.
 3 Pins
 ======
 
-The macro's pins are listed below. Inputs are sampled at the rising edge of
-clk, through latches that are transparent while clk is low.
+The macro's pins are listed below. The inputs pass latches that are
+transparent while clk is low and close just after its rising edge, so each
+input must be steady from its setup time before the edge at the clk pin
+until its hold time after it (table below).
 
 ========== ========= ====================================================================
 Pin        Direction Function
@@ -86,7 +91,7 @@ clk        in        clock up to 100 MHz, high at least 4.5 ns and low at least 
 rst_n      in        asynchronous reset, low active, whose release starts calibration
 we         in        1 writes din to addr, 0 reads addr
 addr[3:0]  in        word address
-din[7:0]   in        write data, captured twice (copy 1 and copy 2)
+din[7:0]   in        write data, captured twice (copy 1 and copy 2), through at most 200 ohm
 dout[7:0]  out       read data, held from one read to the next
 alarm      out       high for the cycle after a write in which the two copies disagreed
 cal_done   out       high once every amplifier is trimmed
@@ -95,6 +100,42 @@ vdd, vss   supply    1.08 V to 1.32 V
 
 A core that sees alarm high writes the word again. Writes and reads are
 ignored until cal_done is high.
+
+Every figure of this datasheet was made with each input driven through
+200 ohm with ramps of 100 ps (80 ps in the write-slice benches). din needs
+that drive, because each pin writes two nodes of both copy latches' DICE
+rings through transmission gates and fights four pull-downs until the
+latches flip. A din pin on a sg13g2_buf_1, launched 1 ns after an edge,
+left both copies at 0 for every 1 at typ, fast and fs, and wrote it at
+slow and sf. On a sg13g2_buf_2 both copies captured every value at all five
+corners.
+
+The setup and hold times at the pins are listed below, from the clk pin's
+crossing of half the supply to the input's, for changes in both directions.
+An input that changed at least the setup time before the edge gave the
+access of its new value, and one that changed at least the hold time after
+it gave the access of its old value. A negative setup time allows the
+change after the edge. An access counts as right when the addressed word
+line opens and the other stays under a tenth of the supply (addr), when a
+write raises wen and stores its data with no sense enable or a read fires
+sense enable with no wen (we), and when the word holds the data with hold
+low (din). addr and din were measured on addr0 and din0.
+
+========= ====== ======= ======= ======= ======= =======
+Input     Time   typ     slow    fast    sf      fs
+========= ====== ======= ======= ======= ======= =======
+addr[3:0] setup  -37 ps  -38 ps  -37 ps  -37 ps  -37 ps
+addr[3:0] hold   137 ps  217 ps  97 ps   177 ps  117 ps
+we        setup  -37 ps  -38 ps  -37 ps  -37 ps  -37 ps
+we        hold   137 ps  217 ps  97 ps   177 ps  117 ps
+din[7:0]  setup  -21 ps  -20 ps  -21 ps  -21 ps  -21 ps
+din[7:0]  hold   100 ps  179 ps  81 ps   159 ps  81 ps
+========= ====== ======= ======= ======= ======= =======
+
+The figures are schematic figures from `make input-timing` on the circuits
+of commit b81a23f, with offsets in 20 ps steps, so each is a measured offset
+that passed. An input launched by a flip-flop on the same clock edge must
+arrive later than the hold time, clock skew included.
 
 4 Operation and timing
 ======================
@@ -151,8 +192,8 @@ Parameter                                      Limit          Value             
 ============================================== ============== ======================================= ========
 Write-read errors, checkerboard and inverse    0              0                                       all five
 Alarms in unstruck writes                      0              0 (macro), 0 in 50 seeded slice samples all five
-Supply current, 100 MHz, reads and writes      at most 0.6 mA 0.590 mA (logic included)               typ
-Standby leakage a bit (stretch)                at most 4 nA   30.8 nA, unmet                          fast
+Supply current, 100 MHz, reads and writes      at most 0.6 mA 0.590 mA (logic included), random data   typ
+Standby leakage a bit, clk held low (stretch)  at most 4 nA   30.8 nA, unmet                          fast
 Stray enables through power-up and calibration 0              0                                       all five
 Copy-to-copy skew, unstruck writes (reported)  none           at most 9.2 ps in 50 seeded samples     all five
 ============================================== ============== ======================================= ========
@@ -162,9 +203,21 @@ reads with the trims at zero (0.556 mA, schematic with the sense pairs
 extracted) plus the calibration logic's current in its gated state after
 calibration, from its synthesised netlist after the clock tree on the kit's
 cell netlists (0.035 mA), both from the power bench in the CI run (design
-notes, sections 6.10, 6.12 and 6.14). The leakage row is a stretch row, measured at
-fast and 85 C, where the access devices of the 128 cells and the periphery leak
-most, and it is not met.
+notes, sections 6.10, 6.12 and 6.14). The power bench writes pseudo-random
+data to words 3k mod 16, so 49 of the 80 data bits toggle from one write to
+the next (about 60 %). With a checkerboard and its inverse written in turn
+to words 0 to 9, so that every data bit and every dout toggles, the macro
+drew 0.581 mA and the total with the logic was 0.616 mA, above 0.6 mA
+(`make power-toggle` at typ on the circuits of commit b81a23f, 0 read
+errors).
+
+The leakage row is a stretch row, measured at fast and 85 C, where the
+access devices of the 128 cells and the periphery leak most, and it is not
+met. It holds with clk held low. With clk stopped high and we low, sense
+enable stays on and the precharge stays off, and the same bench drew
+1,493 nA a bit (`make leakage-clock-high` at fast on the circuits of commit
+b81a23f, from an operating point with clk high), about fifty times the
+figure above.
 
 6 Radiation behaviour
 =====================
@@ -289,32 +342,32 @@ analysis of a clocked circuit, so the decision noise is an estimate: the
 pair's white input density over a bandwidth of 1/(2 T) for an integration
 time T.
 
-The model's figures at each corner are listed below, from the model bench in
-the CI run. The transistor split is the lesser of the read slice's two pairs
-(schematic with the extracted sense pair), and the error is that of the pair
-farther from the model.
+The model's figures at each corner are listed below, from the model bench
+(`signoff sim` of the model bench at the five corners on commit b81a23f).
+The transistor split is the lesser of the read slice's two pairs, schematic
+with the extracted sense pair and the trims at zero, and the error is that
+of the pair farther from the model. The read slice is one column, so its
+split is not the whole macro's least split over 16 pairs, which at slow is
+in section 4.
 
 =================================== ========= ========= ========= ========= =========
 Figure                              typ       slow      fast      sf        fs
 =================================== ========= ========= ========= ========= =========
-Split at sense enable, model        253.2 mV  217.0 mV  285.7 mV  177.1 mV  311.9 mV
-Split at sense enable, transistors  254.4 mV  200.0 mV  277.1 mV  178.7 mV  314.3 mV
-Model error (at most 15 %)          0.45 %    8.50 %    3.10 %    0.87 %    0.76 %
+Split at sense enable, model        223.8 mV  182.8 mV  239.3 mV  165.4 mV  257.9 mV
+Split at sense enable, read slice   220.6 mV  186.6 mV  234.2 mV  162.5 mV  259.6 mV
+Model error (at most 15 %)          1.45 %    2.04 %    2.17 %    1.73 %    0.66 %
 Offset spread, one sigma, model     8.25 mV   7.13 mV   9.14 mV   7.36 mV   8.97 mV
-Trim step, model                    4.41 mV   2.84 mV   5.19 mV   2.78 mV   4.21 mV
-Decision noise, model (estimate)    0.198 mV  0.145 mV  0.251 mV  0.150 mV  0.242 mV
+Trim step, model                    4.63 mV   2.79 mV   5.51 mV   2.86 mV   4.45 mV
+Decision noise, model (estimate)    0.198 mV  0.146 mV  0.253 mV  0.151 mV  0.243 mV
 =================================== ========= ========= ========= ========= =========
 
-The standard deviation of the trim bench's 20 amplifiers a corner (offsets
-with the trim at zero, signed by the sign that the search chose) is 6.1 mV
-to 6.7 mV, so the model's first-order spread is 16 % to 36 % high. Its trim
-step is 12 % to 26 % above the trim bench's mean step at typ, slow, fast and
-sf and 7 % below it at fs (design notes, section 5.4). The read failure
-probability at slow, from the model's split, step, spread and noise, is
-6e-251 ppm against the 1 ppm of the specification's stretch row. The split
-exceeds the worst residual offset by more than 100 times the noise, so the
-figure says only that a read does not fail by offset and noise at this
-split.
+The model's trim step is 14 % to 49 % above every amplifier's step in the
+trim bench at typ, slow, fast and sf, and inside the trim bench's range at
+fs (section 7). The read failure probability at slow, from the model's
+split, step, spread and noise, is 3e-222 ppm against the 1 ppm of the
+specification's stretch row. The split exceeds the worst residual offset
+by more than 100 times the noise, so the figure says only that a read does
+not fail by offset and noise at this split.
 
 The plot below shows the read of word 0 at slow on transistors, schematic
 with the extracted sense pair, with the model's line (model bench at slow in
@@ -422,3 +475,8 @@ The make target `crossings` ran each block's shortest bench at fast, 1.08 V
 and 85 C on the circuits of commit 2258b9c. Its one failure is listed too:
 a trim step of 3.46 mV and 3.50 mV there, above the 2.5 mV that the
 specification judges at slow and sf.
+
+The make target `power-toggle`, with every data bit and every dout
+toggling, gave a supply current of 0.616 mA with the logic at typ, over the
+0.6 mA that the power bench's pseudo-random data meet (section 5). It is
+listed too.

@@ -1511,3 +1511,28 @@ before to the last digit (step 2.4074 mV and 2.3843 mV, range 35.1852 mV
 and 34.9537 mV), and the macro deck at sf to 15 ns took 42.35 s against
 42.28 s. The clean-clone CI run of commit f97eedb was made before this
 change and has not been repeated on it.
+
+6.21 Input drive, setup and hold, and the data of the supply figure
+-------------------------------------------------------------------
+
+The copy latch writes x1 and x3 of its ring from the din pin through 0.6 um
+transmission gates, and each pin feeds both copies, so until db flips the
+pin's driver fights four 0.3 um pull-downs with full gate drive. Every bench
+drives its inputs through 200 ohm, which wins at every corner. In
+`make input-timing` on the circuits of commit b81a23f (schematic), a
+sg13g2_buf_1 launching data 1 ns after an edge left both copies at 0 for
+every 1 at typ, fast and fs, and a sg13g2_buf_2 wrote every value at all
+five corners. The same run stepped addr0, we and din0 in 20 ps offsets
+around the edge in both directions. Falling changes were taken up to about
+37 ps (addr0 and we) and 21 ps (din0) after the clk pin's edge at every corner,
+rising ones up to 197 ps (addr0) and 159 ps (din0) at slow, so the hold
+times there are 217 ps and 179 ps. The circuits were not changed, and the datasheet gives the drive and
+the setup and hold times.
+
+The power bench writes pseudo-random data, 49 of the 80 data bits toggling
+from one write to the next. With every data bit and every dout toggling
+(`make power-toggle`, same circuits, typ) the macro drew 0.581 mA and the
+total with the logic was 0.616 mA, over 0.6 mA. The datasheet names the
+data of its figure. With clk stopped high and we low, sense enable stays on
+and the precharge off, and the leakage bench drew 1,493 nA a bit at fast
+(`make leakage-clock-high`) against 30.8 nA with clk low.

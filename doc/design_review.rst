@@ -490,3 +490,24 @@ says that its test is not built yet.
      - high
      - Taken by the later work on the shared paths.
      - Not built yet.
+
+4 Findings on the datasheet
+===========================
+
+A reading of the datasheet against the built macro found the case below.
+
+.. list-table:: Findings on the datasheet, fixes and covering runs
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - A din pin on a sg13g2_buf_1 writes no 1, and inputs need up to 217 ps
+       of hold, neither stated.
+     - medium
+     - Drive, setup and hold in the datasheet's pins section.
+     - make input-timing at five corners.

@@ -290,21 +290,33 @@ def access():
     return "\n".join(lines)
 
 
-def power_accesses():
-    """Alternating writes and reads over 8 words with changing data."""
+def power_accesses(toggle=False):
+    """Alternating writes and reads of ten words.
+
+    The sign-off pattern writes words 3k mod 16 with changing data, so that 49
+    of the 80 data bits toggle from one write to the next. The toggling
+    pattern writes a checkerboard and its inverse in turn to words 0 to 9, so
+    that every data bit and every dout toggles.
+    """
     accesses = []
     for step in range(10):
-        word, data = (3 * step) % WORDS, (0x5A ^ (step * 0x33)) & 0xFF
+        if toggle:
+            word, data = step, CHECKERBOARD ^ (0xFF * (step % 2))
+        else:
+            word, data = (3 * step) % WORDS, (0x5A ^ (step * 0x33)) & 0xFF
         accesses += [(True, word, data), (False, word, data)]
     return accesses
 
 
-def power():
-    accesses = power_accesses()
+def power(toggle=False, folder=None):
+    accesses = power_accesses(toggle)
     stim, stop, release = stimulus(accesses, calibrate=False)
     start, end = edge(first_access(calibrate=False)), edge(first_access(calibrate=False) + len(accesses))
     lines = ["Register-file macro: supply current, alternating reads and writes"]
-    lines += header("power.sp", "Supply current at 100 MHz, trims at zero")
+    if toggle:
+        lines += header("power_toggle.sp", "Supply current at 100 MHz, every data bit toggling", folder)
+    else:
+        lines += header("power.sp", "Supply current at 100 MHz, trims at zero")
     lines += ["* The logic is held in reset, so its outputs are static as after calibration.",
               "* Its output buffers are on the macro's supply. Its own gates are added by the",
               "* bench's post script, from the synthesised netlist in its gated state."]
@@ -354,12 +366,17 @@ def startup_measures(release):
     return windows, states, lines
 
 
-def leakage():
-    """Idle macro, clock stopped low, every cell set to a checkerboard through .ic."""
+def leakage(clock_high=False, folder=None):
+    """Idle macro, clock stopped low (or high), every cell set to a checkerboard through .ic."""
     stop, settle = 30.0, 10.0
     lines = ["Register-file macro: standby leakage"]
-    lines += header("leakage.sp", "Standby supply current of the idle macro")
-    lines += ["VDD supply 0 {vdd}", "VSS vss 0 0", "RCLK clk 0 200", "VRST rst_src 0 {vdd}", "RRST rst_src rst_n 200", "RWE we 0 200"]
+    if clock_high:
+        lines += header("leakage_clock_high.sp", "Supply current of the idle macro, clock stopped high", folder)
+        clock = "RCLK clk supply 200"
+    else:
+        lines += header("leakage.sp", "Standby supply current of the idle macro")
+        clock = "RCLK clk 0 200"
+    lines += ["VDD supply 0 {vdd}", "VSS vss 0 0", clock, "VRST rst_src 0 {vdd}", "RRST rst_src rst_n 200", "RWE we 0 200"]
     lines += [f"R{name.upper()} {name} 0 200" for name in bus("addr", 4) + bus("din", BITS)]
     lines += ["* The logic's output buffers are on a supply of their own, so that only the",
               "* macro's leakage is measured."]
@@ -385,10 +402,22 @@ def main():
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "benches"))
     parser.add_argument("--calibration-only", metavar="FILE",
                         help="write only the macro bench without accesses, which stops after calibration, to FILE")
+    parser.add_argument("--power-toggle", metavar="FILE",
+                        help="write only the power bench with every data bit toggling to FILE")
+    parser.add_argument("--leakage-clock-high", metavar="FILE",
+                        help="write only the leakage bench with the clock stopped high to FILE")
     arguments = parser.parse_args()
     if arguments.calibration_only:
         deck = Path(arguments.calibration_only)
         deck.write_text(macro(accesses=[], folder=deck.parent))
+        return
+    if arguments.power_toggle:
+        deck = Path(arguments.power_toggle)
+        deck.write_text(power(toggle=True, folder=deck.parent))
+        return
+    if arguments.leakage_clock_high:
+        deck = Path(arguments.leakage_clock_high)
+        deck.write_text(leakage(clock_high=True, folder=deck.parent))
         return
     folder = Path(arguments.out)
     (folder / "macro.sp").write_text(macro())

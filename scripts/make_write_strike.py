@@ -290,18 +290,19 @@ def sum_figure(name, total, terms, sign):
     return wrap([sign + term for term in terms], f".meas tran {name} param='{total}") + "'"
 
 
-def row_gate_loads():
+def row_gate_loads(words=(STRUCK_WORD, OTHER_WORD)):
     """Inputs of the row gates left out of the slice, on each predecode line and wl_en."""
     loads = {}
     for word in range(WORDS):
-        if word in (STRUCK_WORD, OTHER_WORD):
+        if word in words:
             continue
         for line in (f"ph{word // 4}", f"pl{word % 4}", "wl_en"):
             loads[line] = loads.get(line, 0) + 1
     return dict(sorted(loads.items()))
 
 
-def slice_netlist():
+def slice_netlist(words=(STRUCK_WORD, OTHER_WORD), other_latches=14):
+    """The slice with the rows of two words, and the clock loads of other_latches copy latches."""
     quiet = " ".join(["vss"] * 7)
     lines = ["""
 * ----------------------------------------------------------------------------
@@ -316,17 +317,17 @@ XC2_0 din0 ckn ckb d20 vdd vss data_latch
 """]
     lines.append("""* the predecoders and the rows of the two accessed words
 XPRE aq0 aq1 aq2 aq3 wl_en pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 vdd vss row_decoder_predecode""")
-    for word in (STRUCK_WORD, OTHER_WORD):
+    for word in words:
         lines.append(f"XR{word} ph{word // 4} pl{word % 4} wl_en r{word}n vdd vss row_decoder_gate")
-    for word in (STRUCK_WORD, OTHER_WORD):
+    for word in words:
         lines.append(f"XD{word} r{word}n wl{word} vdd vss row_decoder_driver")
     lines.append("\n* inputs of the other 14 row gates")
-    for line, count in row_gate_loads().items():
+    for line, count in row_gate_loads(words).items():
         lines.append(f"XCR{line} {line} vss cparasitic c={count * ROW_GATE_INPUT:g}f")
     lines.append("\n* the two accessed cells of the column")
-    lines += [f"XC{word} wl{word} bl10 blb10 bl20 blb20 vdd vss dice_cell" for word in (STRUCK_WORD, OTHER_WORD)]
+    lines += [f"XC{word} wl{word} bl10 blb10 bl20 blb20 vdd vss dice_cell" for word in words]
     lines.append("\n* word-line wire and the gates of the other seven cells")
-    lines += [f"XCWL{word} wl{word} vss cparasitic c=19f" for word in (STRUCK_WORD, OTHER_WORD)]
+    lines += [f"XCWL{word} wl{word} vss cparasitic c=19f" for word in words]
     lines.append(f"""
 * bit-line wire as in the array and the access junctions of 14 more cells
 XCB1 bl10  vss cparasitic c=16f
@@ -357,9 +358,9 @@ XCLPRE pre_n  vss cparasitic c=21f
 XCLEQ  eq_n   vss cparasitic c=11f
 XCLSAE sae    vss cparasitic c=46f
 
-* clock pins of the other 14 copy latches
-XCLCKN ckn vss cparasitic c={CKN_LOAD}f
-XCLCKB ckb vss cparasitic c={CKB_LOAD}f
+* clock pins of the other {other_latches} copy latches
+XCLCKN ckn vss cparasitic c={CKN_LOAD * other_latches / 14:.3g}f
+XCLCKB ckb vss cparasitic c={CKB_LOAD * other_latches / 14:.3g}f
 
 * core input
 XCLALM alarm vss cparasitic c=10f""")

@@ -171,3 +171,39 @@ def test_startup_quiet_run_counts_nothing(tmp_path):
     first = next(cycle for cycle in range(100) if benches.edge(cycle) > release)
     shapes = {"cal": [(0, 1.2)], "xrf.wen": pulse(benches.edge(first + 24) + 0.5, 1.2)}
     assert startup_counts(tmp_path, shapes)["stray_enables"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Supply-current and leakage variants
+# ----------------------------------------------------------------------------
+def toggled_bits(accesses):
+    data = [0] + [value for write, _, value in accesses if write]
+    return [bin(first ^ second).count("1") for first, second in zip(data, data[1:])]
+
+
+def test_power_pattern_toggles_49_of_80_data_bits():
+    accesses = benches.power_accesses()
+    assert sum(toggled_bits(accesses)) == 49 and len(toggled_bits(accesses)) == 10
+
+
+def test_toggle_pattern_flips_every_data_bit_and_dout():
+    accesses = benches.power_accesses(toggle=True)
+    assert toggled_bits(accesses)[1:] == [benches.BITS] * 9
+    reads = [value for write, _, value in accesses if not write]
+    assert all(first ^ second == 0xFF for first, second in zip(reads, reads[1:]))
+    assert [word for write, word, _ in accesses if write] == list(range(10))
+
+
+def test_toggle_deck_differs_in_its_inputs_alone(tmp_path):
+    mixed, toggled = benches.power(), benches.power(toggle=True, folder=tmp_path)
+    kept = [line for line in mixed.splitlines() if not line.startswith(("VADDR", "VDIN", "* power", "* Supply", ".include"))
+            and "bit_" not in line and "confirmed" not in line]
+    assert all(line in toggled.splitlines() for line in kept)
+    assert "Supply current at 100 MHz, every data bit toggling" in toggled
+
+
+def test_clock_high_leakage_ties_clk_to_the_supply(tmp_path):
+    low, high = benches.leakage(), benches.leakage(clock_high=True, folder=tmp_path)
+    assert "RCLK clk 0 200" in low and "RCLK clk supply 200" not in low
+    assert "RCLK clk supply 200" in high and "RCLK clk 0 200" not in high
+    assert low.count("\n.ic ") == high.count("\n.ic ")

@@ -41,8 +41,10 @@ The blocks and the signals between them are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. Inputs are sampled at the rising edge of
-clk, through latches that are transparent while clk is low.
+The macro's pins are listed below. The inputs pass latches that are
+transparent while clk is low and close just after its rising edge, so each
+input must be steady from its setup time before the edge at the clk pin
+until its hold time after it (datasheet, section 3).
 
 | pin | direction | function |
 |---|---|---|
@@ -50,13 +52,15 @@ clk, through latches that are transparent while clk is low.
 | rst_n | in | asynchronous reset, low active; its release starts calibration |
 | we | in | 1 writes din to addr, 0 reads addr |
 | addr[3:0] | in | word address |
-| din[7:0] | in | write data, captured twice (copy 1 and copy 2) |
+| din[7:0] | in | write data, captured twice (copy 1 and copy 2), driven through at most 200 ohm (a sg13g2_buf_1 failed to write a 1 at typ, fast and fs) |
 | dout[7:0] | out | read data, held from one read to the next |
 | alarm | out | high for the cycle after a write in which the two data copies disagreed |
 | cal_done | out | high once every amplifier is trimmed |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
-A core that sees alarm high writes the word again.
+A core that sees alarm high writes the word again. Every figure below was
+made with each input driven through 200 ohm with ramps of 100 ps (80 ps in
+the write-slice benches).
 
 ## 3 Operation
 
@@ -94,9 +98,10 @@ The datasheet, doc/datasheet.rst, gives every figure over the corners, the
 model, the calibration logic and the drawn sense pair, each marked as coming
 from the model, the schematic or the extracted layout, with the run that made
 it; its tables of sections 4 to 7, 9 and 11 come from the run named below,
-those of the model and the layout from earlier runs. The main figures below
-come from ngspice on the schematic netlists with the drawn sense pairs
-extracted (capacitance only, parallel fingers merged), in the clean-clone CI
+the input timing and the model's table from runs of their own on the
+circuits of commit b81a23f, and the layout's from an earlier run. The main
+figures below come from ngspice on the schematic netlists with the drawn
+sense pairs extracted (capacitance only, parallel fingers merged), in the clean-clone CI
 run of commit f97eedb on this machine (`.ci/run` with an empty HOME): 113.5
 minutes and 883 CPU minutes on 8 cores, of which the macro bench took 87 to
 93 CPU minutes a corner. That run ended SIGNOFF FAIL for
@@ -123,8 +128,8 @@ before it, of commit 0d7a90e, took 98 minutes and 706 CPU minutes.
 | strikes that made the copies disagree | at least 1 | driver and lines: 0 at typ and fast (unmet), 2 at slow, 3 at sf, 2 at fs; copy latches: 6, 16, 0, 12 and 4 | all five |
 | alarms in unstruck writes | 0 | 0 in the macro bench, 0 in 50 seeded write_quiet samples | all five |
 | stray enables through power-up and calibration | 0 | 0 | all five |
-| supply current, 100 MHz, alternating reads and writes | at most 0.6 mA | 0.590 mA (macro 0.556, logic 0.035) | typ |
-| standby leakage a bit (stretch) | at most 4 nA | 30.8 nA (unmet) | fast |
+| supply current, 100 MHz, alternating reads and writes, pseudo-random data (about 60 % of the data bits toggling from one write to the next) | at most 0.6 mA | 0.590 mA (macro 0.556, logic 0.035); with every data bit toggling 0.616 mA, above the limit | typ |
+| standby leakage a bit (stretch), clk held low | at most 4 nA | 30.8 nA (unmet); 1,493 nA with clk stopped high, where sense enable stays on | fast |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
 | logic setup and hold slack, violations | at least 0 ns, 0 | 1.786 ns, 0.127 ns, 0 | slow and fast Liberty |
 
@@ -133,6 +138,17 @@ comparator's peak at most 0.012 of the supply over the 50 write_quiet
 samples. The drawn pair's configuration in the same run passed the kit's
 DRC deck and LVS, and its residual offset on Magic's unmerged netlist was
 at most 1.04 mV in ten samples at slow.
+
+Three runs beside the sign-off patterns are make targets, run on the
+circuits of commit b81a23f (`signoff sim`, schematic, with the drawn pairs
+extracted in the whole-macro decks). `make input-timing` gives the setup
+and hold times of the datasheet, section 3, at the five corners (about 20
+CPU minutes a corner).
+`make power-toggle` writes a checkerboard and its inverse in turn, so that
+every data bit and every dout toggles, and gave 0.581 mA for the macro and
+0.616 mA with the logic at typ, over the 0.6 mA limit, so the target fails
+(about 41 CPU minutes). `make leakage-clock-high` holds clk high and gave
+1,493 nA a bit at fast (about 7 CPU minutes).
 
 Two sweeps are too long for CI and are run by make targets; their results
 are below, failures too.
@@ -255,12 +271,12 @@ The design files are listed below.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; dice_array.spice and regfile.spice are typed by scripts/make_array.py |
 | rtl/ | the calibration logic sa_cal and its d_cosim wrapper |
-| benches/ | ngspice testbenches; macro, access, power and leakage are typed by scripts/make_macro_benches.py, write_strike, write_strike_copy, write_quiet and held_copy by scripts/make_write_strike.py |
+| benches/ | ngspice testbenches; macro, access, power and leakage are typed by scripts/make_macro_benches.py, write_strike, write_strike_copy, write_quiet and held_copy by scripts/make_write_strike.py, input_timing by scripts/make_input_timing.py |
 | scripts/ | the netlist and bench scripts, the trim search, the main job, the finger merge of the extracted sense pair, the logic's gate-level SPICE writer and supply-current bench, and the datasheet's plots |
 | model/ | the Python model of the read path (bit-line development, offset spread, trim quantisation, latch noise) and its bench |
 | logic/ | the self-checking bench of the calibration logic around the model and the reset test, in Icarus Verilog |
 | flow/ | the OpenROAD flow of the calibration logic (configuration, constraints and its script) |
-| signoff/ | the sign-off configurations of the macro and of the drawn sense pair, the locked limits and the pending list; signoff/sweeps/ holds the configuration of a recorded sweep that CI does not run |
+| signoff/ | the sign-off configurations of the macro and of the drawn sense pair, the locked limits and the pending list; signoff/sweeps/ holds the configurations of recorded runs that CI does not run |
 | layout/ | the layout script of the sense pair, the picture script and the own rule script (LU.b and wide-metal spacing) |
 | doc/ | the datasheet with its plots, the design review table, the design notes and the layout picture |
 | tests/ | pytest tests of the scripts and the logic, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
