@@ -343,7 +343,8 @@ pair's white input density over a bandwidth of 1/(2 T) for an integration
 time T.
 
 The model's figures at each corner are listed below, from the model bench
-(`signoff sim` of the model bench at the five corners on commit b81a23f).
+(`signoff sim` of the model bench at the five corners on commit b81a23f,
+and the same figures in the clean-clone CI run of commit 040e2e8).
 The transistor split is the lesser of the read slice's two pairs, schematic
 with the extracted sense pair and the trims at zero, and the error is that
 of the pair farther from the model. The read slice is one column, so its

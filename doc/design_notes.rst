@@ -1536,3 +1536,19 @@ total with the logic was 0.616 mA, over 0.6 mA. The datasheet names the
 data of its figure. With clk stopped high and we low, sense enable stays on
 and the precharge off, and the leakage bench drew 1,493 nA a bit at fast
 (`make leakage-clock-high`) against 30.8 nA with clk low.
+
+6.22 Macro bench past its time-out
+----------------------------------
+
+The clean-clone CI run of commit 040e2e8 took 127 minutes on this machine
+and ended SIGNOFF FAIL: ngspice had not finished the macro bench at any of
+the five corners after its 100-minute time-out, against 87 to 93 CPU
+minutes a corner in the CI run of commit f97eedb. The macro deck, its
+cells and the solver settings are those of that run, and the landing CI of
+commit b81a23f passed in 6,259 s. The benches that did finish took about
+the CPU time of f97eedb's run (write_strike 152 CPU minutes over five
+corners, the access bench 12 a corner), the other items gave the figures of
+that run, and the drawn pair's configuration passed. With about 880 CPU
+minutes on 8 cores the check needs at least 110 minutes, so a machine some
+ten percent slower leaves no room within 120. The macro deck's cost is the
+next cut, and none was made in this work.

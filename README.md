@@ -109,7 +109,14 @@ signoff/regfile.toml, because trim_range missed by 0.6 mV in one of its 50
 samples and was not yet on the pending list, and SIGNOFF PASS for
 signoff/sense_pair.toml; trim_range is listed now (design notes, section
 6.19), so the same run would end SIGNOFF OPEN. The last finished CI run
-before it, of commit 0d7a90e, took 98 minutes and 706 CPU minutes.
+before it, of commit 0d7a90e, took 98 minutes and 706 CPU minutes. The
+clean-clone CI run of commit 040e2e8, whose circuits and CI benches are
+those of f97eedb, took 127 minutes here and ended SIGNOFF FAIL, because
+ngspice had not finished the macro bench at any corner after its
+100-minute time-out (design notes, section 6.22). The function,
+calibration-cycle, start-up and false-alarm rows of that bench gave no
+value there, every other item gave the figure of f97eedb's run below, and
+the drawn pair's configuration ended SIGNOFF PASS.
 
 | figure | limit | result | corners |
 |---|---|---|---|
