@@ -274,9 +274,7 @@ def deck():
              "v(hold)", f"v(holds0_{WRITTEN})", f"v(holds1_{WRITTEN})"]
     saves += [f"v(qb{copy}_{number})" for number in range(1, len(BUFFERS) + 1) for copy in (1, 2)]
     out.append(wrap(saves, ".save"))
-    out += measures
-    out.append("\n.end")
-    return "\n".join(out) + "\n"
+    return "\n".join(out + measures + ["\n.end"]) + "\n"
 
 
 def main():
