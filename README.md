@@ -111,7 +111,9 @@ signoff/sense_pair.toml; trim_range is listed now (design notes, section
 6.19), so the same run would end SIGNOFF OPEN. The last finished CI run
 before it, of commit 0d7a90e, took 98 minutes and 706 CPU minutes. The
 clean-clone CI run of commit 040e2e8, whose circuits and CI benches are
-those of f97eedb, took 127 minutes here and ended SIGNOFF FAIL, because
+those of f97eedb, took 127 minutes here, with about 920 CPU minutes of
+ngspice (421 in the runs that finished and about 100 in each of the five
+macro decks), and ended SIGNOFF FAIL, because
 ngspice had not finished the macro bench at any corner after its
 100-minute time-out (design notes, section 6.22). The function,
 calibration-cycle, start-up and false-alarm rows of that bench gave no
