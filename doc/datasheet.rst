@@ -208,16 +208,17 @@ data to words 3k mod 16, so 49 of the 80 data bits toggle from one write to
 the next (about 60 %). With a checkerboard and its inverse written in turn
 to words 0 to 9, so that every data bit and every dout toggles, the macro
 drew 0.581 mA and the total with the logic was 0.616 mA, above 0.6 mA
-(`make power-toggle` at typ on the circuits of commit b81a23f, 0 read
-errors).
+(`make power-toggle` at typ on the circuits of commit b81a23f, schematic
+with the sense pairs extracted, 0 read errors).
 
 The leakage row is a stretch row, measured at fast and 85 C, where the
 access devices of the 128 cells and the periphery leak most, and it is not
 met. It holds with clk held low. With clk stopped high and we low, sense
 enable stays on and the precharge stays off, and the same bench drew
 1,493 nA a bit (`make leakage-clock-high` at fast on the circuits of commit
-b81a23f, from an operating point with clk high), about fifty times the
-figure above.
+b81a23f, schematic with the sense pairs extracted, from an operating point
+with clk high), about fifty times the figure above. The states of sense
+enable and precharge are read from the control block's netlist.
 
 6 Radiation behaviour
 =====================

@@ -301,6 +301,33 @@ def row_gate_loads(words=(STRUCK_WORD, OTHER_WORD)):
     return dict(sorted(loads.items()))
 
 
+def slice_sources():
+    """Includes, solver options, supply, clock, reset and cal of a slice deck."""
+    return f""".include ../cells/control.spice
+.include ../cells/data_latch.spice
+.include ../cells/row_decoder.spice
+.include ../cells/dice_cell.spice
+.include ../cells/precharge.spice
+.include ../cells/write_driver.spice
+.include ../cells/holding_block.spice
+
+* 1 fA/V from every node to ground, far below any device's leakage, lets
+* the operating point of every seeded sample converge at slow
+.option klu rshunt=1e15
+
+* ----------------------------------------------------------------------------
+* Supply, clock and inputs
+* ----------------------------------------------------------------------------
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.3f}n {EDGE}n {EDGE}n {HIGH - EDGE:.3f}n {PERIOD}n)
+RCLK clk_src clk {SOURCE_OHMS}
+VRST_N rst_n_src 0 pwl(0 0 {edge(1) + HIGH + INPUT_DELAY:.3f}n 0 {edge(1) + HIGH + INPUT_DELAY + EDGE:.3f}n {{vdd}})
+RRST_N rst_n_src rst_n {SOURCE_OHMS}
+VCAL cal_src 0 0
+RCAL cal_src cal {SOURCE_OHMS}"""
+
+
 def slice_netlist(words=(STRUCK_WORD, OTHER_WORD), other_latches=14):
     """The slice with the rows of two words, and the clock loads of other_latches copy latches."""
     quiet = " ".join(["vss"] * 7)
@@ -564,29 +591,7 @@ def deck(part, onset_list, step):
         out.append(wrap(text.split(), "*", "*", 78))
         out.append("")
 
-    out.append(f""".include ../cells/control.spice
-.include ../cells/data_latch.spice
-.include ../cells/row_decoder.spice
-.include ../cells/dice_cell.spice
-.include ../cells/precharge.spice
-.include ../cells/write_driver.spice
-.include ../cells/holding_block.spice
-
-* 1 fA/V from every node to ground, far below any device's leakage, lets
-* the operating point of every seeded sample converge at slow
-.option klu rshunt=1e15
-
-* ----------------------------------------------------------------------------
-* Supply, clock and inputs
-* ----------------------------------------------------------------------------
-VDD vdd 0 {{vdd}}
-VSS vss 0 0
-VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.3f}n {EDGE}n {EDGE}n {HIGH - EDGE:.3f}n {PERIOD}n)
-RCLK clk_src clk {SOURCE_OHMS}
-VRST_N rst_n_src 0 pwl(0 0 {edge(1) + HIGH + INPUT_DELAY:.3f}n 0 {edge(1) + HIGH + INPUT_DELAY + EDGE:.3f}n {{vdd}})
-RRST_N rst_n_src rst_n {SOURCE_OHMS}
-VCAL cal_src 0 0
-RCAL cal_src cal {SOURCE_OHMS}""")
+    out.append(slice_sources())
     out.append(pwl("we", [c["we"] for c in cycles]))
     for bit in range(4):
         out.append(pwl(f"addr{bit}", [(c["addr"] >> bit) & 1 for c in cycles]))
