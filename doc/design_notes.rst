@@ -1552,3 +1552,30 @@ that run, and the drawn pair's configuration passed. With about 880 CPU
 minutes on 8 cores the check needs at least 110 minutes, so a machine some
 ten percent slower leaves no room within 120. The macro deck's cost is the
 next cut, and none was made in this work.
+
+6.23 KLU for the whole-macro decks
+----------------------------------
+
+The landing CI run of commit 94535d1 did not finish within 7,200 s. The
+macro, access and power decks now ask for KLU, as the leakage deck already
+did. The first 100 ns of the macro deck at slow, run side by side
+with `signoff sim` and rusage, took 618 s with the sparse solver, 109 s of
+it in factorisations and solves, and 508 s with KLU, 24 s of it, with 7,542
+and 7,540 iterations and the same 1,407 accepted time points. The drawn pairs raised the
+macro to 18,325 equations, so the factorisation now weighs more than when
+KLU took longer on the schematic macro (section 5.1). The same window ran
+through with KLU at typ, sf, fast and fs, past the first clock edge where
+KLU once stopped these decks (section 1.4). The access bench at slow with
+KLU gave 2.5333 ns and 2.5644 ns at -40 C and 85 C, least splits of 158.25
+mV and 153.02 mV and common-mode drops of 50.39 mV and 48.49 mV, the
+figures of the clean-clone CI run of commit f97eedb.
+
+Two more settings were tried on the same window and not kept. A largest
+step of 1 ns instead of 0.1 ns took 507 s at slow with KLU. Trapezoidal integration
+took 369 s at slow and 333 s at sf against 472 s and 468 s with gear, but
+with xtrtol=7 it put the access bench at slow at 2.586 ns and 2.621 ns and
+the common-mode drop at 74 mV and 76 mV. Reference runs with trtol 1 and
+reltol 1e-4 gave 2.479 ns and 2.533 ns with trap and 2.481 ns and 2.535 ns
+with gear, with drops of 43 mV and 44 mV, so gear at xtrtol=7 stays within
+54 ps of them and trap at xtrtol=7 misses by up to 106 ps. Trap at xtrtol=3
+came within 35 ps but saved only 7 % on the macro window.

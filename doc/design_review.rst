@@ -139,8 +139,10 @@ is not built yet says so, and its part stands on the pending list.
        the write benches a slice of bit 0 alone, and the drawn pair's
        configuration and the tests run beside the macro's (design notes,
        section 6.15). The clean-clone CI run of commit f97eedb took 113.5
-       minutes and 883 CPU minutes on 8 cores (section 6.19).
-       The finding stays open against the 30-minute aim.
+       minutes and 883 CPU minutes on 8 cores (section 6.19). The landing
+       CI run of commit 94535d1 did not finish within 7,200 s, and the
+       whole-macro decks now ask for KLU, a fifth less time at slow
+       (section 6.23). The finding stays open against the 30-minute aim.
    * - P1
      - A strike flips a data-copy register during a write. Nothing reloads it
        in that cycle, so the drivers hold the two pairs apart until the

@@ -133,8 +133,10 @@ def header(name, what, folder=None):
     logic = os.path.relpath(root / "benches" / "sa_cal_io.spice", folder)
     return [BANNER.format(name=name, what=what), f".include {cells}", f".include {logic}", "",
             "* 1 fA/V from every node to ground, far below any device's leakage, lets",
-            "* the supply ramp converge at sf, where it stopped at 9.6 ns without it",
-            ".option rshunt=1e15", ""]
+            "* the supply ramp converge at sf, where it stopped at 9.6 ns without it.",
+            "* KLU factors the macro's 18,000 equations in a fifth of the sparse solver's",
+            "* time, and finds the idle macro's operating point at fast, where it stalls.",
+            ".option klu rshunt=1e15", ""]
 
 
 def checkerboard_accesses():
@@ -387,10 +389,7 @@ def leakage(clock_high=False, folder=None):
             one = ((CHECKERBOARD >> bit) & 1) ^ (word % 2)
             levels = ("{vdd}", "0", "{vdd}", "0") if one else ("0", "{vdd}", "0", "{vdd}")
             lines.append(f".ic " + " ".join(f"v(xrf.xarr.xc{word}_{bit}.x{node + 1})={level}" for node, level in enumerate(levels)))
-    lines += ["", "* The default sparse solver stalls in gmin stepping at this deck's operating",
-              "* point at fast; KLU converges.",
-              ".options klu",
-              f".tran 50p {stop:g}n",
+    lines += ["", f".tran 50p {stop:g}n",
               "", ".control", "save i(VDD)", "run", f"meas tran idd avg i(VDD) from={settle:g}n to={stop:g}n",
               f"let leakage_na_per_bit = -idd * 1e9 / {WORDS * BITS}",
               "echo leakage_na_per_bit = $&leakage_na_per_bit", "quit", ".endc", ".end", ""]
