@@ -1579,3 +1579,38 @@ reltol 1e-4 gave 2.479 ns and 2.533 ns with trap and 2.481 ns and 2.535 ns
 with gear, with drops of 43 mV and 44 mV, so gear at xtrtol=7 stays within
 54 ps of them and trap at xtrtol=7 misses by up to 106 ps. Trap at xtrtol=3
 came within 35 ps but saved only 7 % on the macro window.
+
+The clean-clone CI run of commit d190b50 took 7,600 s here and exited 0:
+SIGNOFF OPEN for the macro's configuration, every failure on the pending
+list, SIGNOFF PASS for the drawn pair's, and 320 tests passed. That is over
+CI's 120 minutes. Its spec check alone took 7,211 s. The macro bench ran
+5,255 s to 5,359 s a corner with 0 errors, 23 calibration cycles, no false
+alarm and no stray enable, and every other figure is that of the CI run of
+commit f97eedb (supply current 0.5904 mA against 0.5903 mA). KLU saved less
+under full load than in the windows, and the slice decks, which did not
+change, took about a tenth longer than in f97eedb's run. The table below
+sums the elapsed time that ngspice printed for each bench in that run.
+
+.. table:: ngspice time of the CI run of commit d190b50
+
+   ===================  ====================  ===========
+   bench                runs                  CPU minutes
+   ===================  ====================  ===========
+   macro                5                     442
+   write_strike         5                     167
+   trim                 50 samples            103
+   write_strike_copy    5                     65
+   write_quiet          50 samples            52
+   access               2                     19
+   power                1, logic not counted  17
+   faults               4                     7
+   held_copy            5                     6
+   hold_strike          5                     1
+   ===================  ====================  ===========
+
+The model, logic, leakage and flow benches and the drawn pair's
+configuration print no such time and are not in the table. The 879 minutes
+in it, on 8 cores, leave no room within 120 minutes on this machine, so the
+check needs about a quarter less. The five macro runs are half of it, and
+their cost is transistors times Newton iterations, so the next cut must
+come from fewer macro runs or fewer iterations.

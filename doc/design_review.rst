@@ -141,7 +141,8 @@ is not built yet says so, and its part stands on the pending list.
        section 6.15). The clean-clone CI run of commit f97eedb took 113.5
        minutes and 883 CPU minutes on 8 cores (section 6.19). The landing
        CI run of commit 94535d1 did not finish within 7,200 s, and the
-       whole-macro decks now ask for KLU, a fifth less time at slow
+       whole-macro decks now ask for KLU, a fifth less time at slow; the
+       clean-clone CI run of commit d190b50 still took 7,600 s here
        (section 6.23). The finding stays open against the 30-minute aim.
    * - P1
      - A strike flips a data-copy register during a write. Nothing reloads it

@@ -110,15 +110,12 @@ samples and was not yet on the pending list, and SIGNOFF PASS for
 signoff/sense_pair.toml; trim_range is listed now (design notes, section
 6.19), so the same run would end SIGNOFF OPEN. The last finished CI run
 before it, of commit 0d7a90e, took 98 minutes and 706 CPU minutes. The
-clean-clone CI run of commit 040e2e8, whose circuits and CI benches are
-those of f97eedb, took 127 minutes here, with about 920 CPU minutes of
-ngspice (421 in the runs that finished and about 100 in each of the five
-macro decks), and ended SIGNOFF FAIL, because
-ngspice had not finished the macro bench at any corner after its
-100-minute time-out (design notes, section 6.22). The function,
-calibration-cycle, start-up and false-alarm rows of that bench gave no
-value there, every other item gave the figure of f97eedb's run below, and
-the drawn pair's configuration ended SIGNOFF PASS.
+clean-clone CI run of commit d190b50, on the same circuits with the
+whole-macro decks on KLU, gave every figure below again and exited 0
+(SIGNOFF OPEN, every failure on the pending list, and SIGNOFF PASS for the
+drawn pair), but took 7,600 s here, over the 120 minutes that CI allows.
+Its macro bench took 88 to 89 minutes a corner and its benches about 880
+CPU minutes of ngspice (design notes, section 6.23).
 
 | figure | limit | result | corners |
 |---|---|---|---|
