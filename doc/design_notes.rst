@@ -1558,11 +1558,12 @@ next cut, and none was made in this work.
 
 The landing CI run of commit 94535d1 did not finish within 7,200 s. The
 macro, access and power decks now ask for KLU, as the leakage deck already
-did. The first 100 ns of the macro deck at slow, run side by side
-with `signoff sim` and rusage, took 618 s with the sparse solver, 109 s of
-it in factorisations and solves, and 508 s with KLU, 24 s of it, with 7,542
-and 7,540 iterations and the same 1,407 accepted time points. The drawn pairs raised the
-macro to 18,325 equations, so the factorisation now weighs more than when
+did. The solver runs below are `signoff sim` on the circuits of commit
+94535d1, schematic with the drawn pairs extracted. The first 100 ns of the
+macro deck at slow, run side by side with rusage, took 618 s with the
+sparse solver, 109 s of it in factorisations and solves, and 508 s with
+KLU, 24 s of it, with 7,542 and 7,540 iterations and the same 1,407
+accepted time points. The drawn pairs raised the macro to 18,325 equations, so the factorisation now weighs more than when
 KLU took longer on the schematic macro (section 5.1). The same window ran
 through with KLU at typ, sf, fast and fs, past the first clock edge where
 KLU once stopped these decks (section 1.4). The access bench at slow with
