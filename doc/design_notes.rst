@@ -1615,3 +1615,45 @@ in it, on 8 cores, leave no room within 120 minutes on this machine, so the
 check needs about a quarter less. The five macro runs are half of it, and
 their cost is transistors times Newton iterations, so the next cut must
 come from fewer macro runs or fewer iterations.
+
+6.24 Charge tolerance of the macro deck
+---------------------------------------
+
+The landing CI run of commit cc2573f did not finish within 7,200 s. The
+first 100 ns of the macro deck at slow were run again side by side with
+rusage (`signoff sim` on the circuits of commit cc2573f, schematic with the
+drawn pairs extracted). The default settings rejected 262 of 1,669 time
+points, with 7,540 iterations. A looser Newton test left them unchanged
+(vntol 1e-5 and 1e-4, abstol 1e-10: the same 1,407 accepted and 262
+rejected points, 7,277 to 7,508 iterations). The truncation test holds
+each charge to a tolerance of reltol times the larger of the charge and
+chgtol (1e-14 C by default), and raising that floor removed the
+rejections. chgtol 3e-14 gave 1,169 accepted and 45
+rejected points (6,057 iterations), and chgtol 1e-13 gave 1,134 and 6
+(5,617 iterations, a quarter fewer). The step then sits at the 0.1 ns
+largest step for most of the run. Trapezoidal integration with either
+value took 5,740 to 5,835 iterations, so gear stays.
+
+The looser tolerance costs accuracy, so it goes where only counts are
+judged. The access bench at slow with chgtol 1e-13 gave 2.604 ns and 2.636
+ns at -40 C and 85 C, least splits of 160 mV and 145 mV and common-mode
+drops of 65 mV and 69 mV, against 2.533 ns, 2.564 ns, 158 mV, 153 mV, 50
+mV and 48 mV with the default and the reference of section 6.23 (2.481 ns,
+2.535 ns, 43 mV and 44 mV). The access, power and leakage decks therefore
+keep the default, and the macro deck alone, whose figures are read errors,
+calibration cycles, false alarms and start-up counts, takes chgtol 1e-13.
+Two wider uses failed. A largest step of 0.5 ns on top of it stopped the
+access deck at 42 ns with "timestep too small". chgtol 1e-13 stopped
+write_strike_copy at slow at 603 ns in the same way, and on write_strike at
+slow it moved the largest separation from 0.361 to 0.403 of the supply and
+left flip_ratio without a crossing, so the slice decks keep the default.
+
+The macro deck also starts its accesses after 24 cycles of calibration
+instead of 27. Calibration takes 23 (its cal_done counts them), so one idle
+cycle stays before the first write, and the run is 30 ns shorter. The whole
+macro deck at the five corners (`signoff sim`, five runs side by side with
+up to two slice runs beside them) gave 0 errors, 23 calibration cycles, no
+false alarm, no stray enable and no start-up count at every corner, with
+3,288 s to 3,600 s of analysis a corner (3,600 s at slow), against 5,255 s
+to 5,359 s a corner in the CI run of commit d190b50 under the full load of
+CI.

@@ -207,3 +207,17 @@ def test_clock_high_leakage_ties_clk_to_the_supply(tmp_path):
     assert "RCLK clk 0 200" in low and "RCLK clk supply 200" not in low
     assert "RCLK clk supply 200" in high and "RCLK clk 0 200" not in high
     assert low.count("\n.ic ") == high.count("\n.ic ")
+
+
+def test_only_the_function_deck_loosens_the_charge_tolerance():
+    assert ".option chgtol=1e-13" in benches.macro().splitlines()
+    assert ".option chgtol=1e-13" in benches.macro(accesses=[]).splitlines()
+    for deck in (benches.access(), benches.power(), benches.leakage()):
+        assert "chgtol" not in deck
+
+
+def test_accesses_start_after_calibration():
+    # calibration ends at the 23rd rising edge after the first one past release
+    release = benches.edge(benches.RESET_CYCLES) + benches.HIGH + 1.0
+    first_after_release = next(cycle for cycle in range(10) if benches.edge(cycle) > release)
+    assert benches.first_access() > first_after_release + 23
