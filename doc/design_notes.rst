@@ -1657,3 +1657,37 @@ false alarm, no stray enable and no start-up count at every corner, with
 3,288 s to 3,600 s of analysis a corner (3,600 s at slow), against 5,255 s
 to 5,359 s a corner in the CI run of commit d190b50 under the full load of
 CI.
+
+The clean-clone CI run of commit 4ba2c3e took 5,926 s here and exited 0:
+SIGNOFF OPEN for the macro's configuration, whose only failures are
+trim_range, strike_alarm and strike_disagreement on the pending list,
+SIGNOFF PASS for the drawn pair's, and 322 tests passed. The macro bench
+took 3,054 s to 3,356 s of analysis a corner, with the function figures
+above, and every other figure is that of the CI run of commit d190b50
+(access 2.5333 ns and 2.5644 ns, supply current 0.5904 mA, leakage 30.85
+nA a bit, trim_range 29.40 mV). The table below sums the elapsed time that
+ngspice printed for each bench in that run.
+
+.. table:: ngspice time of the CI run of commit 4ba2c3e
+
+   ===================  ====================  ===========
+   bench                runs                  CPU minutes
+   ===================  ====================  ===========
+   macro                5                     265
+   write_strike         5                     163
+   trim                 50 samples            83
+   write_strike_copy    5                     72
+   write_quiet          50 samples            53
+   power                1, logic not counted  19
+   access               2                     16
+   faults               5                     7
+   held_copy            5                     6
+   hold_strike          5                     1
+   ===================  ====================  ===========
+
+The 686 minutes in it are 193 fewer than in the run of d190b50, 177 of
+them in the macro bench. The run ends about 21 minutes inside CI's 120
+minutes here. The CI runs of commits f97eedb and d190b50, whose benches
+differed only in the whole-macro decks' solver, took 113.5 and 127 minutes
+here, so that margin is not wide. The strike and trim benches, now more
+than half of the time, are the next cut.

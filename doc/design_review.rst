@@ -143,7 +143,12 @@ is not built yet says so, and its part stands on the pending list.
        CI run of commit 94535d1 did not finish within 7,200 s, and the
        whole-macro decks now ask for KLU, a fifth less time at slow; the
        clean-clone CI run of commit d190b50 still took 7,600 s here
-       (section 6.23). The finding stays open against the 30-minute aim.
+       (section 6.23). The landing CI run of commit cc2573f did not finish
+       within 7,200 s either. The macro deck now takes chgtol 1e-13, which
+       its counts alone see, and leaves 24 cycles for calibration, and the
+       clean-clone CI run of commit 4ba2c3e took 5,926 s here with the same
+       figures (section 6.24). The finding stays open against the 30-minute
+       aim.
    * - P1
      - A strike flips a data-copy register during a write. Nothing reloads it
        in that cycle, so the drivers hold the two pairs apart until the

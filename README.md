@@ -115,7 +115,13 @@ whole-macro decks on KLU, gave every figure below again and exited 0
 (SIGNOFF OPEN, every failure on the pending list, and SIGNOFF PASS for the
 drawn pair), but took 7,600 s here, over the 120 minutes that CI allows.
 Its macro bench took 88 to 89 minutes a corner and its benches about 880
-CPU minutes of ngspice (design notes, section 6.23).
+CPU minutes of ngspice (design notes, section 6.23). The macro deck now
+takes a looser charge tolerance, which only its counts see, and starts its
+accesses after 24 cycles of calibration; the clean-clone CI run of commit
+4ba2c3e gave every figure below again, exited 0 (SIGNOFF OPEN and SIGNOFF
+PASS as before) and took 5,926 s, with the macro bench at 51 to 56 minutes
+a corner and about 690 CPU minutes of ngspice (design notes, section
+6.24).
 
 | figure | limit | result | corners |
 |---|---|---|---|
