@@ -1642,21 +1642,24 @@ mV and 48 mV with the default and the reference of section 6.23 (2.481 ns,
 2.535 ns, 43 mV and 44 mV). The access, power and leakage decks therefore
 keep the default, and the macro deck alone, whose figures are read errors,
 calibration cycles, false alarms and start-up counts, takes chgtol 1e-13.
-Two wider uses failed. A largest step of 0.5 ns on top of it stopped the
+Wider uses failed. A largest step of 0.5 ns on top of it stopped the
 access deck at 42 ns with "timestep too small". chgtol 1e-13 stopped
 write_strike_copy at slow at 603 ns in the same way, and on write_strike at
 slow it moved the largest separation from 0.361 to 0.403 of the supply and
-left flip_ratio without a crossing, so the slice decks keep the default.
+gave a flip_ratio of 1.2e9, a measure gone wrong, so the slice decks keep
+the default.
 
 The macro deck also starts its accesses after 24 cycles of calibration
 instead of 27. Calibration takes 23 (its cal_done counts them), so one idle
 cycle stays before the first write, and the run is 30 ns shorter. The whole
 macro deck at the five corners (`signoff sim`, five runs side by side with
-up to two slice runs beside them) gave 0 errors, 23 calibration cycles, no
+up to six slice runs beside them) gave 0 errors, 23 calibration cycles, no
 false alarm, no stray enable and no start-up count at every corner, with
 3,288 s to 3,600 s of analysis a corner (3,600 s at slow), against 5,255 s
 to 5,359 s a corner in the CI run of commit d190b50 under the full load of
-CI.
+CI. The calibration-only deck of `make crossings` is the same deck cut after
+calibration, so it takes the same setting; `make crossings` was not run
+again.
 
 The clean-clone CI run of commit 4ba2c3e took 5,926 s here and exited 0:
 SIGNOFF OPEN for the macro's configuration, whose only failures are

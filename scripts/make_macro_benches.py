@@ -21,7 +21,8 @@ EDGE = 0.08             # ns, 10-90 of clock and data
 RAMP = 10.0             # ns, supply ramp from 0 V at the start of a run
 FIRST_EDGE = 11.0       # ns, first rising clock edge, once the supply is up
 RESET_CYCLES = 2        # reset low through these edges
-CAL_CYCLES = 24         # calibration takes 23, then one idle cycle
+CALIBRATION = 23        # cycles from the first edge after release to cal_done
+CAL_CYCLES = CALIBRATION + 1    # one idle cycle before the first access
 SETTLE = 2.0            # ns after a rising edge when the inputs change
 SAMPLE = 9.5            # ns after a rising edge when dout is read
 WORDS = 16
@@ -217,7 +218,7 @@ def macro(accesses=None, folder=None):
     lines += header("macro.sp", "Calibration, checkerboard and inverse on every word", folder)
     lines += ["* Only counts are judged here, so the step control takes a tenfold charge",
               "* tolerance, which drops most rejected steps. The largest step stays at",
-              "* 0.1 ns, and the access and power decks keep the default.",
+              "* 0.1 ns, and the access, power and leakage decks keep the default.",
               ".option chgtol=1e-13", ""]
     lines += stim + [""] + instances() + ["", f".tran {STEP:g}n {stop:.4g}n", ""]
     saved = ["clk", "supply", "cal_done", "alarm", "xrf.hold"] + bus("dout", BITS)

@@ -217,7 +217,6 @@ def test_only_the_function_deck_loosens_the_charge_tolerance():
 
 
 def test_accesses_start_after_calibration():
-    # calibration ends at the 23rd rising edge after the first one past release
-    release = benches.edge(benches.RESET_CYCLES) + benches.HIGH + 1.0
+    _, _, release = benches.stimulus([])
     first_after_release = next(cycle for cycle in range(10) if benches.edge(cycle) > release)
-    assert benches.first_access() > first_after_release + 23
+    assert benches.first_access() > first_after_release + benches.CALIBRATION
